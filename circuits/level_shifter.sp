@@ -19,6 +19,12 @@ xlatch_ny node_y node_x vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68
 xpreset_x vdd node_x cap_cmim w=4u l=4u
 xpreset_y node_y vss cap_cmim w=4u l=4u
 
+* Force power-down when vdd_logic is lost, because both inputs then fall and the latch would hold.
+* The pull-up runs only while the output is high, so power-down draws nothing.
+xlost_p lost out_b vdd vdd sg13_hv_pmos w=0.45u l=40u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ about 0.8 uA, 8.7 uA/um at L 8u and ss -40 C scaled to L 40u
+xlost_n lost vdd_logic vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 17 uA at 1.08 V gate drive, ss -40 C, holds lost low
+xlost_force node_y lost vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ beats latch_py like reset
+
 * buffer outputs
 xout_p out node_x vdd vdd sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ drives the enable fan-out
 xout_n out node_x vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the enable fan-out

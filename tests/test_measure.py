@@ -178,3 +178,46 @@ def test_loop_file_known_answer(tmp_path):
     assert margin == pytest.approx(expected_margin, abs=0.05)
     assert unity == pytest.approx(expected_unity, rel=1e-3)
     assert 0 < margin < 180 and cmath.isfinite(complex(margin))
+
+
+# Safe-operating-area warnings
+
+SOA_CASE = Path(__file__).resolve().parent / "cases" / "soa"
+
+
+def soa_case():
+    return (SOA_CASE / "run.sp").read_text(), (SOA_CASE / "run.log").read_text()
+
+
+def test_soa_counts_device_maxima_and_sets_aside_unset_limits():
+    counted, unset = measure.soa_warnings(*soa_case())
+    assert len(counted) == 3
+    assert counted[0] == ("q.xdut.xopen.xbandgap.xq3a.qnpn13g2", "Vce")
+    assert {instance for instance, _ in counted} == {"q.xdut.xopen.xbandgap.xq3a.qnpn13g2", "q.xdut.xopen.xbandgap.xq3b.qnpn13g2"}
+    assert len(unset) == 2
+
+
+def test_soa_clean_log_counts_zero():
+    deck, log = soa_case()
+    clean = "\n".join(line for line in log.splitlines() if "Vce_max" not in line)
+    counted, unset = measure.soa_warnings(deck, clean)
+    assert counted == []
+    assert len(unset) == 2
+
+
+def test_soa_needs_warn_option():
+    deck, log = soa_case()
+    with pytest.raises(measure.MeasureError):
+        measure.soa_warnings(deck.replace("warn=1 ", ""), log)
+    with pytest.raises(measure.MeasureError):
+        measure.soa_warnings(deck.replace("warn=1", "warn=0"), log)
+
+
+def test_soa_refuses_unfinished_or_garbled_logs():
+    deck, log = soa_case()
+    with pytest.raises(measure.MeasureError):
+        measure.soa_warnings(deck, log.replace("Note: Simulation executed from .control section", ""))
+    with pytest.raises(measure.MeasureError):
+        measure.soa_warnings(deck, "")
+    with pytest.raises(measure.MeasureError):
+        measure.soa_warnings(deck, log + "Vbc of q.xdut.xq1 has exceeded its maximum\n")

@@ -152,12 +152,35 @@ def loop(path):
     return phase_margin(frequencies, gains)
 
 
+# Safe-operating-area warnings of ngspice
+
+WARNING = re.compile(rf"^Instance: (\S+) .*has exceeded (\w+)_max=({NUMBER}|inf)", re.M)
+UNSET_LIMIT = 1e99
+
+
+def soa_warnings(deck_text, log_text):
+    """(warnings against a device maximum, lines whose maximum is unset) of one run."""
+    options = " ".join(line.lower() for line in deck_text.splitlines() if line.lower().startswith(".option"))
+    if not re.search(r"\bwarn\s*=\s*1\b", options):
+        raise MeasureError("the deck does not set .option warn=1, so ngspice checks no maximum")
+    if not re.search(r"(?m)^Circuit: ", log_text) or "Simulation executed" not in log_text:
+        raise MeasureError("the log shows no finished simulation")
+    counted, unset = [], []
+    for instance, limit, value in WARNING.findall(log_text):
+        (unset if float(value) >= UNSET_LIMIT else counted).append((instance, limit))
+    stray = [line for line in log_text.splitlines() if "has exceeded" in line and not WARNING.match(line)]
+    if stray:
+        raise MeasureError(f"an unread warning line: {stray[0]}")
+    return counted, unset
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["best-code", "wakeup", "loop"])
+    parser.add_argument("what", choices=["best-code", "wakeup", "loop", "soa"])
     parser.add_argument("path")
     parser.add_argument("--log", help="run log whose iref_ua shows that the bandgap conducts")
     parser.add_argument("--min-iref", type=float, default=10, help="least iref_ua of a conducting bandgap")
+    parser.add_argument("--deck", help="the run's deck, for soa")
     args = parser.parse_args()
     try:
         if args.log:
@@ -172,6 +195,14 @@ def main():
             for settle, peak in wakeup(args.path):
                 print(f"settle_us = {settle * 1e6:.4f}")
                 print(f"peak_pct = {peak * 100:.3f}")
+        elif args.what == "soa":
+            if not args.deck:
+                raise MeasureError("soa needs --deck")
+            counted, unset = soa_warnings(Path(args.deck).read_text(), Path(args.path).read_text())
+            for instance, limit in sorted(set(counted)):
+                print(f"soa: {instance} passes its {limit}_max")
+            print(f"soa_unset_lines = {len(unset)}")
+            print(f"soa_warnings = {len(counted)}")
         else:
             margin, unity = loop(args.path)
             print(f"phase_margin_deg = {margin:.2f}")
