@@ -21,6 +21,7 @@ xloads base_lna base_mixer base_lo base_pa 0 four_loads
 
 .control
 save v(iref) @n.xdut.xopen.xbandgap.xmkicka.nsg13_hv_pmos[ids] @n.xdut.xopen.xbandgap.xmkickt.nsg13_hv_pmos[ids]
++ i(v.xloads.vc_lna) i(v.xloads.vc_mixer) i(v.xloads.vc_lo) i(v.xloads.vc_pa)
 run
 * Settled window at the end of the run
 let window_end = time[length(time) - 1]
@@ -32,4 +33,13 @@ let kick = abs(@n.xdut.xopen.xbandgap.xmkicka.nsg13_hv_pmos[ids]) + abs(@n.xdut.
 meas tran kick_end avg kick from=$&window_start to=$&window_end
 let release_na = kick_end * 1e9
 print release_na
+
+* Highest load current of the whole ramp against its settled value
+foreach channel lna mixer lo pa
+  let load = abs(i(v.xloads.vc_$channel))
+  meas tran load_peak max load
+  meas tran load_end avg load from=$&window_start to=$&window_end
+  let load_peak_pct = load_peak / load_end * 100
+  print load_peak_pct
+end
 .endc

@@ -19,17 +19,18 @@ xshift_en en en_h en_hb vdd vdd_logic vss level_shifter
 xshift_clk cmp_clk_b clk_h clk_hb vdd vdd_logic vss level_shifter
 xshift_search search_b search_h search_hb vdd vdd_logic vss level_shifter
 
-* Reference and trim
+* Reference, core-ready gate and trim
 xbandgap vdd vss en_h en_hb ota_out pgate icore bandgap
 xdac vdd vss vdd_logic icore imaster code4_b code3_b code2_b code1_b code0_b search_b trim_dac
-xmirror vdd vss en_h en_hb pgate imaster iref x_lna x_mixer x_lo x_pa bias_mirror
+xready vdd vss en_h en_hb pgate ready ready_b core_ready
+xmirror vdd vss ready ready_b pgate imaster iref x_lna x_mixer x_lo x_pa bias_mirror
 xcomparator vdd vss vdd_logic pgate search_h clk_h iref vtrim cmp_out trim_comparator
 
 * Output channels
-xlna vdd vss en_h en_hb pgate x_lna xg_lna base_lna bias_channel
-xmixer vdd vss en_h en_hb pgate x_mixer xg_mixer base_mixer bias_channel
-xlo vdd vss en_h en_hb pgate x_lo xg_lo base_lo bias_channel
-xpa vdd vss en_h en_hb pgate x_pa xg_pa base_pa bias_channel
+xlna vdd vss ready ready_b pgate x_lna xg_lna base_lna bias_channel
+xmixer vdd vss ready ready_b pgate x_mixer xg_mixer base_mixer bias_channel
+xlo vdd vss ready ready_b pgate x_lo xg_lo base_lo bias_channel
+xpa vdd vss ready ready_b pgate x_pa xg_pa base_pa bias_channel
 
 * Top-level wire loads
 xcw_pgate pgate vss cparasitic c=60f
