@@ -4,9 +4,13 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/trim_logic.vvp
 
-.PHONY: all logic gmid function test unit signoff plots logic-bench logic-reset clean
+.PHONY: all deps logic gmid function test unit signoff plots logic-bench logic-reset clean
 
 all: logic gmid function
+
+# Python packages of the tests and plots
+deps:
+	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest matplotlib
 
 # Co-simulation model of the trim logic
 logic: $(LOGIC)
@@ -37,10 +41,10 @@ function: logic
 	signoff sim signoff/satbias.toml function --corner typical
 	@grep -h "^iload_ma" build/signoff/satbias.sim.function/spec/function/typical/run.log
 
-plots:
+plots: deps
 	$(PYTHON) tools/plots.py
 
-unit: logic
+unit: deps logic
 	$(PYTHON) -m pytest -q tests
 
 signoff: logic
