@@ -3,6 +3,7 @@
 .include lib/fixture.sp
 
 .param vdd=3.3 vdd_logic=1.2 ramp_time=1u
+.option warn=1
 .option method=gear reltol=1e-4 itl4=200 trtol=1
 
 * Logic supply and enable already up
@@ -21,6 +22,7 @@ xloads base_lna base_mixer base_lo base_pa 0 four_loads
 
 .control
 save v(iref) @n.xdut.xopen.xbandgap.xmkicka.nsg13_hv_pmos[ids] @n.xdut.xopen.xbandgap.xmkickt.nsg13_hv_pmos[ids]
++ @n.xdut.xopen.xbandgap.xmpa.nsg13_hv_pmos[ids] @n.xdut.xopen.xbandgap.xmpb.nsg13_hv_pmos[ids]
 run
 * Settled window at the end of the run
 let window_end = time[length(time) - 1]
@@ -32,4 +34,20 @@ let kick = abs(@n.xdut.xopen.xbandgap.xmkicka.nsg13_hv_pmos[ids]) + abs(@n.xdut.
 meas tran kick_end avg kick from=$&window_start to=$&window_end
 let release_na = kick_end * 1e9
 print release_na
+
+* Branch currents when the kick falls to a tenth of its peak
+let branch_a = abs(@n.xdut.xopen.xbandgap.xmpa.nsg13_hv_pmos[ids])
+let branch_b = abs(@n.xdut.xopen.xbandgap.xmpb.nsg13_hv_pmos[ids])
+meas tran kick_peak max kick
+let kick_floor = kick_peak / 10
+meas tran release_time when kick=$&kick_floor fall=last
+meas tran hold_a find branch_a at=$&release_time
+meas tran hold_b find branch_b at=$&release_time
+meas tran final_a avg branch_a from=$&window_start to=$&window_end
+meas tran final_b avg branch_b from=$&window_start to=$&window_end
+let hold_pct = hold_a / final_a * 100
+if hold_b / final_b lt hold_a / final_a
+  let hold_pct = hold_b / final_b * 100
+end
+print hold_pct
 .endc

@@ -3,6 +3,7 @@
 .include lib/fixture.sp
 
 .param vdd=3.3 vdd_logic=1.2
+.option warn=1
 .option method=gear reltol=1e-4
 
 * Supplies up, enable at 20 us
