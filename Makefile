@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/trim_logic.vvp
 
-.PHONY: all logic gmid function test unit signoff plots logic-bench logic-reset clean
+.PHONY: all logic gmid function test unit signoff plots logic-bench logic-reset startup-mismatch clean
 
 all: logic gmid function
 
@@ -36,6 +36,10 @@ build/gmid/sg13_hv_nmos_typical.csv: tools/gmid.py tools/kit.py
 function: logic
 	signoff sim signoff/satbias.toml function --corner typical
 	@grep -h "^iload_ma" build/signoff/satbias.sim.function/spec/function/typical/run.log
+
+# Start-up at the slow corner on the 1 ms ramp, 50 mismatch samples (outside CI)
+startup-mismatch:
+	signoff sim signoff/satbias.toml startup --corner slow --samples 50 --at ramp_time=1e-3 -j 2 --out build/signoff/startup_mismatch
 
 plots:
 	$(PYTHON) tools/plots.py
