@@ -70,9 +70,7 @@ kit draws each npn13G2 unit's emitter area with a sigma of 10%, and the one-unit
 into its channel. The pending list keeps this as an open design item.
 
 Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, the bandgap layout
-(which the trimmed reference row binds), and the four planted faults. The pending list also keeps a second open
-design item: on a supply ramp at the slow corner the start-up kick lets go before each branch carries 60% of its
-final current.
+(which the trimmed reference row binds), and the four planted faults.
 
 ## Pins
 

@@ -101,6 +101,31 @@ stage's output alone never started the core, because reverse conduction through 
 point grows about 1.8 times from ss to ff when cold and at high supply. Two extra npn13G2 units that copy the Q2
 current now add their share to the release detector, and the kick falls to 5 pA.
 
+**Start-up detector outside its safe area.** The two npn13G2 units that copied the Q2 current into the release
+detector had their collectors on a PMOS diode node, so they sat at 2.57 V collector-emitter voltage when enabled at
+the fast corner (3.01 V on the ramp) and at vdd in power-down, with about 126 kohm from base to vss. That is past
+the 1.6 V vce_max of the kit's card with a nearly open base. An hv NMOS cascode under the detector diode, with its
+gate on a VBE and VGS stack, was tried first and kept them near VBE + 0.4 V. The units were then removed with the
+change below, and the only npn13G2 left in the detector is a diode-connected unit.
+
+**Start-up kick released at 2% of the final current on a 1 ms ramp.** The kick's en-gated sink had a gate drive
+of about 1.2 V while the core first conducted at ss and -40 C, so a few nanoamperes of the unit copy released it,
+and the core then rose with the supply alone. The unit copy of the core current now reaches the release
+comparator through an NMOS mirror of a stack of one npn13G2 diode and one NMOS diode, which conducts only above
+about 2 V of supply, so the kick holds until the supply can carry the core. On the 1 ms ramp at the slow corner
+the startup bench now prints a hold point of 100.6%.
+
+**Start-up under mismatch on the 1 ms ramp.** The command of `make startup-mismatch` (the startup bench at the
+slow corner on the 1 ms ramp, 50 mismatch samples), run on one core, was stopped after 13 of its 50 samples. Every
+one of the 13 ended with the core on: iref from 17.55 to 19.42 uA, a hold point of 100.5 to 101.2% and a release
+current under 0.003 pA. The other 37 samples and a run with `vntol=1e-5` were not made.
+
+**Wake-up peak of 107% with a late release.** A detector made of the Q2 copies against half the core current let
+the kick go only near 90% of the final current. The 2 uA kick into branch A moves the loop's balance above the
+final current while it is on, so the loads passed their final value by 7.1 to 7.8% at the slow and fast corners.
+The release point at full supply is therefore kept at the unit copy's 65% of the final current at ss and -40 C,
+and the wakeup bench prints a peak of 100.0% at slow and 100.8% at fast.
+
 **Core current of 65 uA on a 1 us supply ramp.** The OTA has no headroom while vdd is low, and a 1 pF capacitor
 from vdd to the gate line cost phase margin. A half-unit sense with an NMOS follower now lifts the gate line once
 the core current passes about twice its final value, which limits the surge to about 28 uA.
@@ -157,10 +182,8 @@ matters for this measurement. The run also stops at the first high decision, whi
 
 **1 ms start-up of one mismatch sample at the slow corner.** One of 20 samples stopped with "timestep too small"
 in a load HBT at 0.37 ms of the ramp. `trtol=1` in the start-up deck fixed it. The same sample with
-`vntol=1e-5` instead ended with the core in its zero state, so the start-up under mismatch at the slow corner has
-little margin. The start-up kick lets go well before 60% of the final current on a supply ramp (at 2 to 90%,
-depending on the ramp), against the plan's rule for a kick that holds to 60%; every start-up and mismatch run of
-the sign-off still ends with the core on.
+`vntol=1e-5` instead ended with the core in its zero state, so the start-up under mismatch at the slow corner had
+little margin with the first release detector.
 
 **Hold repair ran out of buffers in the logic flow.** The first constraints used one input and output delay for
 both checks and 1 ns of clock uncertainty for hold as well. The output delay then asked every output to change no
