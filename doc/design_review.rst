@@ -83,7 +83,8 @@ in the design, and the row or run that covers it. Rows are those of the sign-off
      - code_load is sampled on trim_clk, and the port table says so: hold code_load high and code_in steady
        for at least three rising edges of trim_clk. The register resets to code 16, so a part that never
        receives its code runs at its untrimmed current.
-     - the logic testbench (pending)
+     - logic_failures and logic_cases: the logic testbench checks the reset code, code_load of several codes,
+       a stopped trim_clk keeping the register and code_load ending a search
    * - 11
      - The tester's half-LSB check of iref rejects about a quarter of good parts, because a comparator offset
        shifts the rounding window.
@@ -104,3 +105,66 @@ in the design, and the row or run that covers it. Rows are those of the sign-off
      - The trimmed bench prints iref_ua only when the bandgap netlist is extracted. On the schematic it prints
        iref_schematic_ua and says so, so reference_trimmed stays unmet until the layout exists.
      - reference_trimmed
+
+Review of the first cut
+-----------------------
+
+The first cut was read again as netlists and benches, three cases were simulated on copies of the benches, and
+a clean-clone run of CI was timed. Each row below is a failing case found that way, with the fix that is now in
+the design and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Power-up with en high. On a 1 us ramp at the fast corner the mirror and channels run before the core has
+       settled, and every load reaches 2.5 mA (about 225%) for half a microsecond.
+     - blocker
+     - A core-ready gate (``circuits/core_ready.sp``) holds the mirror and the channels off until a supply
+       divider beats a copy of the core current through rppd, which happens above about 2.7 to 2.85 V and only
+       once the core has left its surge. Its 5% hysteresis stops it from chattering near the threshold, and it
+       drops again when vdd sags.
+     - startup_overshoot (at most 105%) at every corner on the 1 us and 1 ms ramps
+   * - 15
+     - Loss of vdd_logic with vdd up. The level shifter's latch keeps en_h high, the macro keeps drawing about
+       0.5 mA, and the DAC's transmission gates inject about 10 uA into the vdd_logic well.
+     - major
+     - Each level shifter pulls its latch to power-down through an hv NMOS when an hv NMOS gated by vdd_logic
+       stops holding a small pull-up low. The pull-up runs only while the output is high. With the macro down,
+       icore and the DAC's gate line fall to 0 V, so no junction in the vdd_logic well conducts.
+     - logic_loss_bases, logic_loss_current and logic_loss_pin at every corner; the datasheet keeps en low
+       until the stored code is written back
+   * - 16
+     - Start-up detector outside its safe area. Two npn13G2 units sat at Vce 2.57 V when enabled and at vdd in
+       power-down, with a nearly open base.
+     - major
+     - The release detector is now a unit copy of the core current into a stack of one diode-connected
+       npn13G2 over an NMOS diode, so no npn13G2 of the bandgap sees more than a VBE.
+     - startup_soa, powerdown_soa, wakeup_soa and logic_loss_soa (zero warnings with ``.option warn=1``) at
+       every corner
+   * - 17
+     - Load current under mismatch. The kit draws each npn13G2 instance's area with a 10% sigma, so the
+       one-unit replica gives about 10% sigma of load current.
+     - major (product)
+     - None inside the specification, which prescribes the one-unit replica. The datasheet gives the spread
+       and its cause.
+     - the trimmed bench's 20 samples at the slow corner, printed; the pending item load_mismatch
+   * - 18
+     - CI time. The first cut's sign-off used about 6 CPU-hours, mostly in the comparator offset and trimmed
+       benches.
+     - major
+     - Cheaper offset and trimmed benches, with the same corners, samples and rows.
+     - the CPU and wall time of ``.ci/run`` in the README, with a table for each bench
+   * - 19
+     - Supply ripple. 50 mV of ripple on vdd at 1 MHz moved every load current by about 22% peak to peak,
+       because the OTA's Miller capacitor ties its output to the NMOS side, so the gate line does not follow
+       vdd.
+     - major
+     - See the ripple bench's row and the pending list.
+     - supply_ripple (at most 2% peak to peak) at 10 kHz, 1 MHz and 10 MHz at every corner

@@ -33,6 +33,16 @@ channel's own test decks add `.option rshunt=1e12`. The full-circuit testbenches
 cases printed the same figures. The channel decks now delete the old file and fail on "Error" in the log, and the
 project's own measurement code refuses a missing or garbled file.
 
+**Replica collector above 1.6 V at wake-up.** With `.option warn=1` ngspice reports each replica at Vce 1.62 to
+1.76 V in every start-up run (`signoff sim ... startup`, all corners and both ramps) and up to 1.91 V in a finer
+wake-up transient at typical. While the replica is still off, the cascode sits in triode, so the collector
+follows node X as the mirror charges it, and the cascode gate is lifted through its gate-source capacitance
+(2.5 V against 2.25 V settled). The collector comes back to 1.5 V once the replica conducts, about 0.2 us after
+the channel is released. The replica's base is driven through 2 kohm from the follower, so its breakdown is
+BVCER rather than the 1.6 V of the card, but the safe-area rows count every warning and stay open. A capacitor
+on the cascode gate or a bleed on the collector would bring back the saturated-replica overshoot described
+above, so neither has been tried yet.
+
 ## Trim DAC, mirror, comparator and level shifter
 
 **DAC 0.53% low at code 16.** The always-on base was 63 units instead of 63.5. An always-on half unit (two
@@ -67,6 +77,29 @@ the comparator had a memory. Inverter buffers now isolate the StrongARM from a N
 
 **Idle current of 88 uA at the slow corner.** A DC operating point left the SR latch metastable. This was a
 testbench artefact; every testbench now ramps its supplies from zero.
+
+## Core-ready gate and loss of vdd_logic
+
+**Load peak of 292% on a 1 us supply ramp.** The mirror and channels ran while the core surged (2.3 times its
+final current at 1 us on the fast corner's ramp) and then dipped to 30%. A gate now holds the mirror and the
+channels off until the core is ready.
+
+**First gate released at a low supply.** The first gate compared vdd less an NMOS VGS, over 185 kohm, with a
+copy of the core current. On the 1 ms ramp at the fast corner it released at 2.6 V, and a wake-up that close to
+the threshold chattered and drove the loads to 337% (`startup` at fast, ramp_time=1e-3). The threshold also
+moved with the NMOS VGS from 2.56 V (fast) to 2.75 V (slow). The gate now compares an rppd divider of vdd with a
+unit copy of the core current through rppd, which is the bandgap voltage scaled by a resistor ratio, and 5%
+hysteresis keeps it from chattering. In `wakeup` runs with the supply stepped, it releases between 2.75 and
+2.85 V at fast and between 2.6 and 2.75 V at slow, and every supply ramp peaks under 102.2%.
+
+**Loss of vdd_logic kept the macro running.** With vdd_logic at 0 V both inputs of the level shifter fall, so its
+latch held en_h high. The first-cut macro drew 522 uA from vdd with 10.9 uA into the vdd_logic pin and the
+bases at 0.52 V (`logic_loss` at fast, without the fix). Each level shifter now forces its latch to power-down
+when an hv NMOS gated by vdd_logic lets a small pull-up rise. The pull-up draws about 0.8 uA and only while the
+output is high.
+
+**Timestep too small when vdd_logic falls.** The vdd_logic-loss bench stopped at 20.4 us in a load npn13G2 with
+any fall time from 0.2 to 1 us, with or without the new devices. `trtol=1`, as in the start-up bench, passes.
 
 ## Open findings
 
