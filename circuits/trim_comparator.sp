@@ -13,15 +13,16 @@ xtail_sw tail_s search_b tail_d vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p p
 xcw_tail tail_s vss cparasitic c=20f
 
 * preamplifier input pair
-xpre_p pre_p inp tail_s vdd sg13_hv_pmos w=60u l=0.6u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u $ gm/ID 18 at L 0.6u, 0.083 uA/um, 36 um2 for offset
-xpre_n pre_n inn tail_s vdd sg13_hv_pmos w=60u l=0.6u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u $ gm/ID 18 at L 0.6u, 0.083 uA/um, 36 um2 for offset
-xload_p pre_p vss vss rppd w=1u l=380u $ about 100 kohm
-xload_n pre_n vss vss rppd w=1u l=380u $ about 100 kohm
+xpre_p pre_p inp tail_s vdd sg13_hv_pmos w=96u l=1u ng=8 as=20.4p ad=16.32p ps=123.4u pd=98.72u $ gm/ID 19 (14.5 at fast) at L 1u, 0.052 uA/um, 96 um2 for offset
+xpre_n pre_n inn tail_s vdd sg13_hv_pmos w=96u l=1u ng=8 as=20.4p ad=16.32p ps=123.4u pd=98.72u $ same as xpre_p
+xload_p pre_p vss vss rppd w=1u l=760u $ about 200 kohm, 1 V at 5 uA, gain gm/ID x 1 V
+xload_n pre_n vss vss rppd w=1u l=760u $ same as xload_p
 xcw_pre_p pre_p vss cparasitic c=15f
 xcw_pre_n pre_n vss cparasitic c=15f
-* Load the preamplifier outputs so the latch kick stays small at inp.
-xhold_p pre_p vss cap_cmim w=13u l=13u
-xhold_n pre_n vss cap_cmim w=13u l=13u
+* Load the preamplifier outputs so the latch kick stays small at inp. The latch tail couples
+* about 0.3 V of common-mode step into them through the latch input devices.
+xhold_p pre_p vss cap_cmim w=24u l=24u
+xhold_n pre_n vss cap_cmim w=24u l=24u
 
 * pull down an absent vtrim
 xsink_unit sink_d pbias vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ pbias unit, 10 uA
@@ -33,12 +34,12 @@ xsink inn sink_g vss vss sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd
 * StrongARM latch, PMOS input, resets low while clk_h is low
 xsa_tail sa_t clk_b sa_e vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ clocked tail
 xsa_en sa_e search_b vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ off outside the search
-xsa_in_p sa_xp pre_n sa_t vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ latch input
-xsa_in_n sa_xn pre_p sa_t vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ latch input
-xsa_cp_p sa_op sa_on sa_xp vdd sg13_hv_pmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ regeneration
-xsa_cp_n sa_on sa_op sa_xn vdd sg13_hv_pmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ regeneration
-xsa_cn_p sa_op sa_on vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ regeneration
-xsa_cn_n sa_on sa_op vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ regeneration
+xsa_in_p sa_xp pre_n sa_t vdd sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ latch input, 16 um2
+xsa_in_n sa_xn pre_p sa_t vdd sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ latch input, 16 um2
+xsa_cp_p sa_op sa_on sa_xp vdd sg13_hv_pmos w=8u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ regeneration, 8 um2
+xsa_cp_n sa_on sa_op sa_xn vdd sg13_hv_pmos w=8u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ regeneration, 8 um2
+xsa_cn_p sa_op sa_on vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ regeneration, 8 um2 against the nmos mismatch
+xsa_cn_n sa_on sa_op vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ regeneration, 8 um2 against the nmos mismatch
 xsa_rst_op sa_op clk_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset
 xsa_rst_on sa_on clk_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset
 xsa_rst_xp sa_xp clk_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset
