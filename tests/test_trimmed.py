@@ -10,28 +10,51 @@ import measure  # noqa: E402
 import trimmed  # noqa: E402
 
 
-def point_log(iref, loads, collectors):
-    lines = ["Circuit: * satbias trimmed point", f"iref_ua = {iref}"]
-    for name, load, collector in zip(trimmed.CHANNELS, loads, collectors):
-        lines += [f"iload_ma = {load}", f"collector_{name} = {collector}"]
+def points_log(irefs, loads, collectors, drift=0.0):
+    """A point deck's log for both supplies, with the early windows off by drift (a fraction)."""
+    lines = ["Circuit: * satbias trimmed points"]
+    for iref, point_loads, point_collectors in zip(irefs, loads, collectors):
+        lines += [f"iref_ua = {iref}", f"iref_early_ua = {iref * (1 + drift)}"]
+        for name, load, collector in zip(trimmed.CHANNELS, point_loads, point_collectors):
+            lines += [f"iload_ma = {load}", f"iload_early_ma = {load * (1 + drift)}", f"collector_{name} = {collector}"]
     return "\n".join(lines) + "\n"
 
 
-def test_point_reading_keeps_channel_order():
-    loads = [0.98, 1.01, 0.99, 1.03]
-    collectors = [1.49, 1.5, 1.51, 1.52]
-    assert trimmed.read_point(point_log(20.1, loads, collectors)) == (20.1, loads, collectors)
-    assert trimmed.read_point(point_log(19.5, loads[::-1], collectors[::-1]))[1] == loads[::-1]
+LOADS = [[0.98, 1.01, 0.99, 1.03], [0.985, 1.015, 0.995, 1.035]]
+COLLECTORS = [[1.49, 1.5, 1.51, 1.52], [1.495, 1.505, 1.515, 1.525]]
 
 
-def test_point_reading_refuses_missing_and_extra_lines():
-    good = point_log(20.1, [1.0] * 4, [1.5] * 4)
+def test_points_keep_supply_and_channel_order():
+    points = trimmed.read_points(points_log([20.1, 20.2], LOADS, COLLECTORS))
+    assert points == [(20.1, LOADS[0], COLLECTORS[0]), (20.2, LOADS[1], COLLECTORS[1])]
+    swapped = trimmed.read_points(points_log([20.2, 20.1], LOADS[::-1], COLLECTORS[::-1]))
+    assert swapped[0] == (20.2, LOADS[1], COLLECTORS[1])
+
+
+def test_points_refuse_missing_and_extra_lines():
+    good = points_log([20.1, 20.2], LOADS, COLLECTORS)
     with pytest.raises(measure.MeasureError):
-        trimmed.read_point(good.replace("iref_ua", "iref"))
+        trimmed.read_points(good.replace("iref_early_ua", "iref_early"))
     with pytest.raises(measure.MeasureError):
-        trimmed.read_point(good + "iload_ma = 1.0\n")
+        trimmed.read_points(good + "iload_ma = 1.0\n")
     with pytest.raises(measure.MeasureError):
-        trimmed.read_point(good.replace("collector_pa = 1.5", "collector_pa = x"))
+        trimmed.read_points(good.replace("collector_pa = 1.525", "collector_pa = x"))
+
+
+def test_points_refuse_an_unsettled_window():
+    assert trimmed.read_points(points_log([20.1, 20.2], LOADS, COLLECTORS, drift=0.00015))
+    for drift in (0.0003, -0.0003):
+        with pytest.raises(measure.MeasureError):
+            trimmed.read_points(points_log([20.1, 20.2], LOADS, COLLECTORS, drift=drift))
+    log = points_log([20.1, 20.2], LOADS, COLLECTORS).replace("iload_early_ma = 1.035", "iload_early_ma = 1.04")
+    with pytest.raises(measure.MeasureError):
+        trimmed.read_points(log)
+
+
+def test_windows_follow_the_enable_and_the_supply_step():
+    (early_low, late_low), (early_high, late_high) = trimmed.windows()
+    assert early_low[0] >= trimmed.ENABLE_US + 5 and late_low[1] <= trimmed.SUPPLY_STEP_US
+    assert early_high[0] >= trimmed.SUPPLY_STEP_US + 6 and early_low[1] <= late_low[0]
 
 
 def test_temperature_is_replaced():
@@ -44,12 +67,12 @@ def test_temperature_is_replaced():
 
 def test_decks_put_the_macro_first_and_the_code_on_pins():
     search = trimmed.search_deck(".temp -40\n", "/tmp/cells.spice", 1.08)
-    point = trimmed.point_deck(".temp -40\n", "/tmp/cells.spice", 1.08, 21, 125, 3.6)
+    point = trimmed.point_deck(".temp -40\n", "/tmp/cells.spice", 1.08, 21, 125)
     for text in (search, point):
         instances = [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"]
         assert instances[0] == "xdut"
-    assert ".temp 27" in search and "vsupply vdd 0 pwl(0 0 2u 0 5u 3.3)" in search
-    assert ".temp 125" in point and "pwl(0 0 1u 0 3u 3.6)" in point and "code_pins code=21" in point
+    assert ".temp 27" in search and "vsupply vdd 0 pwl(0 0 1u 0 3u 3.3)" in search
+    assert ".temp 125" in point and "pwl(0 0 0.5u 0 2.5u 3.0 12u 3.0 13u 3.6)" in point and "code_pins code=21" in point
 
 
 def test_bandgap_origin_tells_schematic_from_extracted():

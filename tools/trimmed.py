@@ -17,6 +17,15 @@ SUPPLIES = [3.0, 3.6]
 TRIM_TEMP = 27
 REPLICA = "xdut.xopen.x{channel}.coll"
 
+# Point timing in us. Each supply is held until two windows agree, and the windows start about
+# 6 us after the settling seen at every corner (about 2 us after en), so an enable that comes a
+# few microseconds late still leaves them settled.
+ENABLE_US = 3
+SUPPLY_STEP_US = 12
+SETTLED_AFTER_US = 6
+WINDOW_US = 1
+SETTLED_PCT = 0.02
+
 # Macro first in every deck, so that each run draws the same mismatch for it
 MACRO = ["xdut vdd vdd_logic 0 en iref vtrim base_lna base_mixer base_lo base_pa",
          "+ code4 code3 code2 code1 code0 search cmp_clk cmp_out satbias_analog"]
@@ -38,16 +47,16 @@ def opening(title, header, netlist):
 
 def search_deck(header, netlist, vdd_logic):
     """The co-simulated search at 27 C and 3.3 V."""
-    bits = [f"meas tran bit{bit} find v(code{bit}) at=45u" for bit in range(5)]
+    bits = [f"meas tran bit{bit} find v(code{bit}) at=36u" for bit in range(5)]
     return "\n".join([
         *opening("satbias trim search", at_temperature(header, TRIM_TEMP), netlist),
         '.include "logic_cosim.sp"',
         f"vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})",
-        "vsupply vdd 0 pwl(0 0 2u 0 5u 3.3)",
-        f"vclk clk_source 0 pulse(0 {vdd_logic} 1u 1n 1n 499n 1u)",
-        f"vrst rst_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})",
-        f"ven en_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})",
-        f"vstart start_source 0 pwl(0 0 12u 0 12.001u {vdd_logic} 14u {vdd_logic} 14.001u 0)",
+        "vsupply vdd 0 pwl(0 0 1u 0 3u 3.3)",
+        f"vclk clk_source 0 pulse(0 {vdd_logic} 8u 1n 1n 499n 1u)",
+        f"vrst rst_source 0 pwl(0 0 4u 0 4.001u {vdd_logic})",
+        f"ven en_source 0 pwl(0 0 4u 0 4.001u {vdd_logic})",
+        f"vstart start_source 0 pwl(0 0 10u 0 10.001u {vdd_logic} 12u {vdd_logic} 12.001u 0)",
         "vlow low 0 0",
         "xbuf_clk trim_clk clk_source vdd_logic 0 sg13g2_buf_1",
         "xbuf_rst rst_n rst_source vdd_logic 0 sg13g2_buf_1",
@@ -59,10 +68,10 @@ def search_deck(header, netlist, vdd_logic):
         *FIXTURE,
         ".control",
         "save v(iref) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_done)",
-        "tran 10n 46u 0 50n uic",
+        "tran 10n 37u 0 50n uic",
         *bits,
-        "meas tran done find v(trim_done) at=45u",
-        "meas tran iref_v avg v(iref) from=44u to=46u",
+        "meas tran done find v(trim_done) at=36u",
+        "meas tran iref_v avg v(iref) from=36u to=37u",
         "let found_code = 16 * (bit4 gt 0.5) + 8 * (bit3 gt 0.5) + 4 * (bit2 gt 0.5) + 2 * (bit1 gt 0.5) + (bit0 gt 0.5)",
         "let trim_done = done gt 0.5",
         "let search_iref_ua = iref_v / 30k * 1e6",
@@ -70,33 +79,73 @@ def search_deck(header, netlist, vdd_logic):
         ".endc", ".end"]) + "\n"
 
 
-def point_deck(header, netlist, vdd_logic, code, temperature, supply):
-    """The found code on the macro's pins, enabled after a supply ramp, at one temperature and supply."""
+def windows():
+    """(early window, late window) in us for each supply in turn."""
+    spans = []
+    for held_from in (ENABLE_US, SUPPLY_STEP_US + 1):
+        early = held_from + SETTLED_AFTER_US
+        spans.append(((early, early + WINDOW_US), (early + 2 * WINDOW_US, early + 3 * WINDOW_US)))
+    return spans
+
+
+def point_deck(header, netlist, vdd_logic, code, temperature):
+    """The found code on the macro's pins at one temperature, first at 3.0 V and then at 3.6 V."""
+    low, high = SUPPLIES
+    spans = windows()
+    stop = spans[-1][1][1]
     probes = ["v(iref)", *(f"i(v.xloads.vc_{name})" for name in CHANNELS), *(f"v({REPLICA.format(channel=name)})" for name in CHANNELS)]
-    measures = ["meas tran iref_v avg v(iref) from=28u to=30u", "let iref_ua = iref_v / 30k * 1e6", "print iref_ua"]
-    for name in CHANNELS:
-        measures += [f"meas tran load_{name} avg i(v.xloads.vc_{name}) from=28u to=30u",
-                     f"meas tran collector_{name} avg v({REPLICA.format(channel=name)}) from=28u to=30u",
-                     f"let iload_ma = abs(load_{name}) * 1e3", "print iload_ma", f"print collector_{name}"]
+    measures = []
+    for index, (early, late) in enumerate(spans):
+        window = f"from={late[0]}u to={late[1]}u"
+        before = f"from={early[0]}u to={early[1]}u"
+        measures += [f"meas tran iref_v{index} avg v(iref) {window}",
+                     f"meas tran iref_early_v{index} avg v(iref) {before}",
+                     f"let iref_ua = iref_v{index} / 30k * 1e6", "print iref_ua",
+                     f"let iref_early_ua = iref_early_v{index} / 30k * 1e6", "print iref_early_ua"]
+        for name in CHANNELS:
+            measures += [f"meas tran load_{name}{index} avg i(v.xloads.vc_{name}) {window}",
+                         f"meas tran load_early_{name}{index} avg i(v.xloads.vc_{name}) {before}",
+                         f"meas tran collector_{name}{index} avg v({REPLICA.format(channel=name)}) {window}",
+                         f"let iload_ma = abs(load_{name}{index}) * 1e3", "print iload_ma",
+                         f"let iload_early_ma = abs(load_early_{name}{index}) * 1e3", "print iload_early_ma",
+                         f"let collector_{name} = collector_{name}{index}", f"print collector_{name}"]
+    step = f"{SUPPLY_STEP_US}u {low} {SUPPLY_STEP_US + 1}u {high}"
     return "\n".join([
-        *opening(f"satbias trimmed point at {temperature} C and {supply} V", at_temperature(header, temperature), netlist),
+        *opening(f"satbias trimmed points at {temperature} C", at_temperature(header, temperature), netlist),
         f"vlogic vdd_logic 0 {vdd_logic}",
-        f"vsupply vdd 0 pwl(0 0 1u 0 3u {supply})",
-        f"ven en_source 0 pwl(0 0 4u 0 4.001u {vdd_logic})",
+        f"vsupply vdd 0 pwl(0 0 0.5u 0 2.5u {low} {step})",
+        f"ven en_source 0 pwl(0 0 {ENABLE_US}u 0 {ENABLE_US + 0.001:g}u {vdd_logic})",
         "xbuf_en en en_source vdd_logic 0 sg13g2_buf_1",
         f"xpins code4 code3 code2 code1 code0 search cmp_clk vdd_logic 0 code_pins code={code}",
         *FIXTURE,
-        ".control", f"save {' '.join(probes)}", "tran 10n 30u 0 100n uic", *measures, ".endc", ".end"]) + "\n"
+        ".control", f"save {' '.join(probes)}", f"tran 10n {stop}u 0 200n uic", *measures, ".endc", ".end"]) + "\n"
 
 
-def read_point(log_text):
-    """(iref in uA, load currents in mA, replica collectors in V) that one point deck printed."""
+def settled(late, early, what):
+    """Refuse a point whose two windows differ by more than SETTLED_PCT."""
+    if late == 0 or abs(early / late - 1) * 100 > SETTLED_PCT:
+        raise measure.MeasureError(f"{what} is not settled: {early:.6g} in the early window, {late:.6g} in the late one")
+
+
+def read_points(log_text):
+    """[(iref in uA, load currents in mA, replica collectors in V)] for each supply of one point deck."""
+    count = len(SUPPLIES)
     iref = measure.printed(log_text, "iref_ua")
+    iref_early = measure.printed(log_text, "iref_early_ua")
     loads = measure.printed(log_text, "iload_ma")
-    collectors = [measure.printed(log_text, f"collector_{name}")[-1] for name in CHANNELS]
-    if len(iref) != 1 or len(loads) != len(CHANNELS):
-        raise measure.MeasureError(f"a point printed {len(iref)} iref_ua and {len(loads)} iload_ma")
-    return iref[0], loads, collectors
+    loads_early = measure.printed(log_text, "iload_early_ma")
+    collectors = {name: measure.printed(log_text, f"collector_{name}") for name in CHANNELS}
+    if len(iref) != count or len(iref_early) != count or len(loads) != count * len(CHANNELS) \
+            or len(loads_early) != len(loads) or any(len(values) != count for values in collectors.values()):
+        raise measure.MeasureError(f"a point deck printed {len(iref)} iref_ua and {len(loads)} iload_ma for {count} supplies")
+    points = []
+    for index in range(count):
+        settled(iref[index], iref_early[index], "iref")
+        chosen = slice(index * len(CHANNELS), (index + 1) * len(CHANNELS))
+        for name, late, early in zip(CHANNELS, loads[chosen], loads_early[chosen]):
+            settled(late, early, f"the {name} load")
+        points.append((iref[index], loads[chosen], [collectors[name][index] for name in CHANNELS]))
+    return points
 
 
 def elements(text, name):
@@ -159,9 +208,9 @@ def main():
         reference = "iref_ua" if origin == "extracted" else "iref_schematic_ua"
         print(f"trimmed: the bandgap netlist is the {origin}, so iref is printed as {reference}", flush=True)
         for temperature in TEMPERATURES:
-            for supply in SUPPLIES:
-                text = point_deck(header, netlist, vdd_logic, int(code), temperature, supply)
-                iref, loads, collectors = read_point(simulate(folder, f"point_{temperature}_{supply}", text))
+            text = point_deck(header, netlist, vdd_logic, int(code), temperature)
+            points = read_points(simulate(folder, f"points_{temperature}", text))
+            for supply, (iref, loads, collectors) in zip(SUPPLIES, points):
                 print(f"trimmed: code {code:g} at {temperature} C and {supply} V", flush=True)
                 print(f"{reference} = {iref:.5g}")
                 for name, load, collector in zip(CHANNELS, loads, collectors):

@@ -65,6 +65,24 @@ the comparator had a memory. Inverter buffers now isolate the StrongARM from a N
 **Offsets up to 2.85 mV.** Inputs of 20 um2 and minimum regeneration devices were too small. The inputs became
 36 um2 and the latch devices larger.
 
+**Offset sigma of 2.52 mV at the fast corner.** The first landed comparator met the specification's 2.5 mV at
+typical (1.78 mV) and slow (1.46 mV) but not at fast, in the 30 samples of comparator_offset. Two causes were
+found at fast. The preamplifier's gain was only 7.2 there, because its 100 kohm loads dropped 0.45 V and the
+input pair's gm/ID falls to about 15 when hot, so the StrongARM's own offset (about 14 mV at its inputs) added
+about 2 mV at the input. The 36 um2 input pair at L=0.6u gave 1.57 mV alone, which is more than its threshold
+mismatch, because the kit also draws each device's length with 3 nm sigma whatever its area. Both figures come
+from the preamplifier's balance in an operating point over the same 30 fast samples, and the rppd loads added
+nothing (the sigma stayed 1.58 mV with their mismatch switched off by `mm_ok=0`). The loads became 200 kohm, which
+drops 1 V and gives a gain of 19 at typical, 14 at fast and 24 at slow. The input pair became 96u/1u, and the
+latch inputs, the PMOS regeneration devices and the NMOS regeneration devices became 16 um2, 8 um2 and 8 um2.
+
+**Kickback of 0.92 mV with the larger devices.** The first attempt at the fix above gave offsets about half of
+the old ones on four fast samples, but 0.91 to 0.92 mV of kick on inp. When the strobe turns the latch tail on, it
+steps by 1.9 V and couples about 0.28 V of common mode into both preamplifier outputs through the latch input
+devices. That step reaches inp and inn through the input pair's gate-drain capacitance, and only inp, on
+30 kohm, holds it. The hold capacitors on the preamplifier outputs grew from 13u x 13u to 24u x 24u, which
+gives 0.40 mV at fast, and 0.92 mV of offset sigma there.
+
 **Idle current of 88 uA at the slow corner.** A DC operating point left the SR latch metastable. This was a
 testbench artefact; every testbench now ramps its supplies from zero.
 
@@ -154,6 +172,21 @@ steps. Raising `itl4` or changing the integration method did not help. The strob
 through a digital bridge with a 0.2 ns edge, so no source breakpoint falls on the strobe, and the deck sets
 `vntol=1e-5` with `itl4=1000`. With `reltol=1e-3` one sample's offset moved by 3.6 mV, so the node tolerance
 matters for this measurement. The run also stops at the first high decision, which halves its time.
+
+**Offset bench at 152 s a run.** The ramp over 120 strobes cost up to 152 s a run and 170 CPU-minutes over the
+90 runs, and it resolved only 0.2 mV (24 mV over 120 strobes). The bench now finds the threshold by a search of
+single strobes, each a short transient from its own operating point at the step's input difference, in one
+ngspice run, so the sample keeps its mismatch. The first step is at the threshold that the preamplifier's
+balance predicts, the next ones step away from it with a doubling width until the decision flips, and the rest
+halve the bracket to 0.031 mV. On four fast samples of the first landed comparator both benches gave the same
+threshold within the ramp's 0.2 mV step (-2.80 against -2.61, 2.05 against 2.19, -3.58 against -3.42 and 0.96
+against 0.99 mV).
+
+**Trimmed bench at 312 s a run.** The co-simulated search took about two thirds of each run, mostly in the
+edges of trim_clk and the strobes, and each of the six points spent 30 us from its own supply ramp. The search
+now starts its clock two cycles before trim_start and stops 4 us after trim_done, and each temperature is one
+deck, with the supply stepped from 3.0 to 3.6 V once the first point has been taken. Every point is the mean of
+a 1 us window that must agree with the window 2 us earlier within 0.02%, or the bench fails.
 
 **1 ms start-up of one mismatch sample at the slow corner.** One of 20 samples stopped with "timestep too small"
 in a load HBT at 0.37 ms of the ramp. `trtol=1` in the start-up deck fixed it. The same sample with
