@@ -178,7 +178,8 @@ matters for this measurement. The run also stops at the first high decision, whi
 single strobes, each a short transient from its own operating point at the step's input difference, in one
 ngspice run, so the sample keeps its mismatch. The first step is at the threshold that the preamplifier's
 balance predicts, the next ones step away from it with a doubling width until the decision flips, and the rest
-halve the bracket to 0.031 mV. On four fast samples of the first landed comparator both benches gave the same
+halve the bracket to 0.031 mV. One more strobe at the threshold runs through the falling edge, so that the
+kick of both edges is measured. On four fast samples of the first landed comparator both benches gave the same
 threshold within the ramp's 0.2 mV step (-2.80 against -2.61, 2.05 against 2.19, -3.58 against -3.42 and 0.96
 against 0.99 mV).
 
@@ -186,7 +187,14 @@ against 0.99 mV).
 edges of trim_clk and the strobes, and each of the six points spent 30 us from its own supply ramp. The search
 now starts its clock two cycles before trim_start and stops 4 us after trim_done, and each temperature is one
 deck, with the supply stepped from 3.0 to 3.6 V once the first point has been taken. Every point is the mean of
-a 1 us window that must agree with the window 2 us earlier within 0.02%, or the bench fails.
+a 1 us window that must agree with the window 2 us earlier within 0.02%, or the bench fails. The windows start
+6 us after en and after the supply step, against about 2 us of settling seen at every corner, so an enable
+that comes a few microseconds late still leaves them settled. At the three corners every printed current
+stayed within 0.01% of the old bench's, with the same found code, and the two windows agreed within 0.0005%.
+This cut the run by only 23 to 31% (241 s against 312 s at typical), because the search alone still takes
+about 190 s. It spends about 7200 time points of about 27 ms each (4.6 Newton iterations of the whole macro with
+its 40 self-heating load units), about 45 of them at every edge of trim_clk and about 300 at every strobe and
+code change. A clock through a digital bridge and a larger largest step did not help by more than 4%.
 
 **1 ms start-up of one mismatch sample at the slow corner.** One of 20 samples stopped with "timestep too small"
 in a load HBT at 0.37 ms of the ramp. `trtol=1` in the start-up deck fixed it. The same sample with
