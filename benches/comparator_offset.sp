@@ -14,7 +14,7 @@ xunit pbias pbias vdd vdd sg13_hv_pmos w=14u l=2u ng=2
 ibias pbias 0 10u
 xcw_pbias pbias 0 cparasitic c=1p
 
-* One strobe at 5 ns, search held high
+* One strobe of 250 ns at 5 ns, search held high
 * The strobe comes through a digital bridge, because a source's edge breakpoint at the strobe
 * stopped some runs with "timestep too small".
 vclk clk_pulse 0 pulse(0 1 5n 1n 1n 249n 1u)
@@ -126,6 +126,20 @@ if undecided + (1 - seen_low * seen_high) gt 0
   echo comparator_offset: no threshold found, $&undecided steps undecided
   quit 1
 end
+
+* Strobe once more at the threshold, through the falling edge, whose reset kicks inp as well
+let level = 0.6 + (low + high) / 2
+alter vdiff dc = $&level
+tran 0.1n 320n 0 5n
+meas tran inp_before find v(inp) at=4n
+meas tran inp_top max v(inp) from=4n to=320n
+meas tran inp_bottom min v(inp) from=4n to=320n
+let kick_up = inp_top - inp_before
+let kick_down = inp_before - inp_bottom
+let kick_step = (kick_up + kick_down + abs(kick_up - kick_down)) / 2
+set kick_step = "$&kick_step"
+setplot const
+let kick = (kick + $kick_step + abs(kick - $kick_step)) / 2
 let offset_mv = (diff_low + diff_high) / 2 * 1000
 let resolution_mv = (high - low) * 1000
 let kickback_mv = kick * 1000
