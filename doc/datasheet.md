@@ -40,10 +40,12 @@ taken at -40, 27 and 125 C and at 3.0 and 3.6 V within each corner's process.
 | Base voltage in power-down | every corner | | 0.0003 | at most 50 | mV |
 | Bandgap loop phase margin | every corner | 67.9 | 76.6 | at least 50 | degrees |
 | Channel loop phase margin | every corner | 86.6 | 86.6 | at least 50 | degrees |
-| Comparator offset, sigma of 30 samples | typical, slow, fast | 1.46 | 2.52 | at most 2.5 | mV |
+| Comparator offset, sigma of 30 samples | typical, slow, fast | 0.70 | 0.91 | at most 2.5 | mV |
+| Comparator kickback on iref, 30 samples | typical, slow, fast | 0.18 | 0.48 | at most 0.9 | mV |
 | Start-up kick after start-up | every corner, 1 us and 1 ms ramps | | 0.005 | at most 10 | nA |
 
-The comparator offset misses its limit at the fast corner by 0.02 mV and stays on the pending list. Under
+The comparator rows come from `signoff sim` runs of the comparator_offset testbench at each corner, made after
+the comparator was redesigned, and the other rows from the run named above. Under
 mismatch at the slow corner, which no row judges for the loads, the trimmed load currents of 20 samples ran from
 0.81 to 1.31 mA, because the kit gives each npn13G2 unit an emitter-area sigma of 10% and each channel has a
 one-unit replica. The trimmed reference of the same samples ran from 19.66 to 20.42 uA.
