@@ -29,7 +29,7 @@ in the design, and the row or run that covers it. Rows are those of the sign-off
      - An hv PMOS preamplifier with a gain of 5 or more sits ahead of the StrongARM latch. vtrim is driven
        through 1 kohm and 5 pF in every testbench, and the trimmed bench takes its code from the co-simulated
        search.
-     - trim_search at every corner; function; load_trimmed
+     - trim_search at every corner; function; load_trimmed; comparator_kickback at every corner
    * - 3
      - Channel at ff and 125 C. With the follower in a shared p-well, node X falls under the 1.62 V that the
        cascode needs, and the replica collector leaves 1.5 V.
@@ -74,7 +74,7 @@ in the design, and the row or run that covers it. Rows are those of the sign-off
      - CI time. The first bench plan made 254 to 276 ngspice runs.
      - major
      - One search per trimmed run with its six points as DC sweeps inside it, a stepped-transient code sweep,
-       the comparator offset by a short ramp, and the start-up step scaled with the ramp.
+       the comparator offset by a threshold search of single strobes, and the start-up step scaled with the ramp.
      - the wall time of .ci/run in the README
    * - 10
      - A stored code can't be written in the field if trim_clk is stopped, and the register's reset value was
