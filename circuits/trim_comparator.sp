@@ -36,8 +36,8 @@ xsa_tail sa_t clk_b sa_e vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u
 xsa_en sa_e search_b vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ off outside the search
 xsa_in_p sa_xp pre_n sa_t vdd sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ latch input, 16 um2
 xsa_in_n sa_xn pre_p sa_t vdd sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ latch input, 16 um2
-xsa_cp_p sa_op sa_on sa_xp vdd sg13_hv_pmos w=8u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ regeneration, 8 um2
-xsa_cp_n sa_on sa_op sa_xn vdd sg13_hv_pmos w=8u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ regeneration, 8 um2
+xsa_cp_p sa_op sa_on sa_xp vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ regeneration, 8 um2
+xsa_cp_n sa_on sa_op sa_xn vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ regeneration, 8 um2
 xsa_cn_p sa_op sa_on vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ regeneration, 8 um2 against the nmos mismatch
 xsa_cn_n sa_on sa_op vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ regeneration, 8 um2 against the nmos mismatch
 xsa_rst_op sa_op clk_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset
