@@ -83,6 +83,14 @@ devices. That step reaches inp and inn through the input pair's gate-drain capac
 30 kohm, holds it. The hold capacitors on the preamplifier outputs grew from 13u x 13u to 24u x 24u, which
 gives 0.40 mV at fast, and 0.92 mV of offset sigma there.
 
+**Bandgap loop bench without an operating point.** With the redesigned comparator, whose PMOS regeneration
+devices had been given the junction areas of a 16 um device, the operating point of bandgap_loop at typical
+failed gmin and source stepping, and its transient operating point stopped with "timestep too small" after
+810 CPU-seconds. The comparator is idle in that bench, so its junction capacitance only changed the path of the
+Newton iterations. With the areas taken from the devices' own finger width the operating point converges in
+gmin stepping at every corner again (67.9 to 76.6 degrees). The convergence of that operating point has
+little margin, so a change in any block can break it.
+
 **Idle current of 88 uA at the slow corner.** A DC operating point left the SR latch metastable. This was a
 testbench artefact; every testbench now ramps its supplies from zero.
 
