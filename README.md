@@ -55,7 +55,7 @@ signoff/satbias.toml comparator_offset` at each corner, after the comparator was
 | startup_mismatch, 10 samples at the slow corner | 16.2 to 23.8 uA | 17.00 to 20.02 uA | slow | met |
 | bandgap_stability, phase margin | 50 degrees | 67.9 degrees (unity gain 2.0 to 3.2 MHz) | fast | met |
 | channel_stability, phase margin | 50 degrees | 86.6 degrees (unity gain 99 to 112 MHz) | fast | met |
-| comparator_offset, sigma of 30 samples | 2.5 mV | 0.91 mV (typical 0.75, slow 0.70) | fast | met, from `signoff sim` |
+| comparator_offset, sigma of 30 samples | 2.5 mV | 0.94 mV (typical 0.76, slow 0.70) | fast | met, from `signoff sim` |
 | comparator_kickback, largest move of inp at a strobe | 0.9 mV | 0.48 mV (typical 0.31, slow 0.18) | fast | met, from `signoff sim` |
 | model_agreement | 1.5% | | | open: model not built |
 | logic_failures and logic_cases | 0 failures, 200 searches | 0 failures in 250 searches | RTL | met |
@@ -130,7 +130,7 @@ machine (8 cores) `.ci/run` on a clean clone with an empty HOME took 1788 s for 
 commit 82b35a0 and 1640 s for commit 041bce3, which changed documents and a testbench fixture and gave the same
 table. The sign-off run takes nearly all of it. In those runs most of it went to three testbenches: the comparator
 offset (90 runs of about 45 s), the trimmed bench (23 runs of 2.5 to 4 minutes, each with seven ngspice
-simulations) and the start-up (26 runs). The offset testbench now takes about 12 CPU-seconds a run instead of up
+simulations) and the start-up (26 runs). The offset testbench now takes about 11 CPU-seconds a run instead of up
 to 152, and the trimmed bench about 240 instead of 312 (both at typical, with `signoff sim`), so the trimmed
 bench, at about 90 CPU-minutes in all, is now the longest.
 

@@ -40,7 +40,7 @@ taken at -40, 27 and 125 C and at 3.0 and 3.6 V within each corner's process.
 | Base voltage in power-down | every corner | | 0.0003 | at most 50 | mV |
 | Bandgap loop phase margin | every corner | 67.9 | 76.6 | at least 50 | degrees |
 | Channel loop phase margin | every corner | 86.6 | 86.6 | at least 50 | degrees |
-| Comparator offset, sigma of 30 samples | typical, slow, fast | 0.70 | 0.91 | at most 2.5 | mV |
+| Comparator offset, sigma of 30 samples | typical, slow, fast | 0.70 | 0.94 | at most 2.5 | mV |
 | Comparator kickback on iref, 30 samples | typical, slow, fast | 0.18 | 0.48 | at most 0.9 | mV |
 | Start-up kick after start-up | every corner, 1 us and 1 ms ramps | | 0.005 | at most 10 | nA |
 

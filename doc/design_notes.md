@@ -81,7 +81,7 @@ the old ones on four fast samples, but 0.91 to 0.92 mV of kick on inp. When the 
 steps by 1.9 V and couples about 0.28 V of common mode into both preamplifier outputs through the latch input
 devices. That step reaches inp and inn through the input pair's gate-drain capacitance, and only inp, on
 30 kohm, holds it. The hold capacitors on the preamplifier outputs grew from 13u x 13u to 24u x 24u, which
-gives 0.40 mV at fast, and 0.92 mV of offset sigma there.
+gives 0.40 mV at fast. The offset sigma is now 0.76, 0.70 and 0.94 mV at typical, slow and fast.
 
 **Bandgap loop bench without an operating point.** With the redesigned comparator, whose PMOS regeneration
 devices had been given the junction areas of a 16 um device, the operating point of bandgap_loop at typical
