@@ -4,8 +4,8 @@
 
 .param vdd=3.3 vdd_logic=1.2
 
-vlogic vdd_logic 0 {vdd_logic}
-vsupply vdd 0 {vdd}
+vlogic vdd_logic 0 dc {vdd_logic} pwl(0 0 1u {vdd_logic})
+vsupply vdd 0 dc {vdd} pwl(0 0 1u 0 3u {vdd})
 xbuf_en en vdd_logic vdd_logic 0 sg13g2_buf_1
 xpins code4 code3 code2 code1 code0 search cmp_clk vdd_logic 0 code_pins code=16
 
@@ -21,9 +21,20 @@ xtester iref vtrim vtrim_pin 0 tester
 xloads base_lna base_mixer base_lo base_pa 0 four_loads
 
 .control
+* Settle from power-up, then solve the operating point from that state
+* A DC solve of the whole macro from scratch fails in the HBT self-heating, so the settled node voltages of a
+* power-up transient seed it as nodesets.
+tran 10n 15u 0 100n uic
+wrnodev settled.ic
+shell 'sed -e "/^\.control/,/^\.endc/d" run.sp | grep -v -x -F .end > loop_op.sp'
+shell 'sed -e "s/^\.ic /.nodeset /" settled.ic >> loop_op.sp'
+shell 'echo .end >> loop_op.sp'
+source loop_op.sp
 op
 let iref_ua = v(iref) / 30k * 1e6
 print iref_ua
+let ready_v = v(xdut.ready)
+print ready_v
 ac dec 40 10 1g
 let va = v(loop_a)
 let vb = v(loop_b)
