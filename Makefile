@@ -1,12 +1,13 @@
 # satbias build and tests
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/trim_logic.vvp
 
-.PHONY: all logic gmid function test unit signoff plots logic-bench logic-reset clean
+.PHONY: all logic gmid layout function test unit signoff plots logic-bench logic-reset clean
 
-all: logic gmid function
+all: logic gmid layout function
 
 # Co-simulation model of the trim logic
 logic: $(LOGIC)
@@ -32,6 +33,12 @@ gmid: build/gmid/sg13_hv_nmos_typical.csv
 build/gmid/sg13_hv_nmos_typical.csv: tools/gmid.py tools/kit.py
 	$(PYTHON) tools/gmid.py build
 
+# Bandgap cell from the kit's PCells
+layout: build/gds/bandgap.gds
+
+build/gds/bandgap.gds: layout/bandgap.py
+	$(PYTHON_EXE) layout/bandgap.py $@
+
 # Main job: function bench at the typical corner
 function: logic
 	signoff sim signoff/satbias.toml function --corner typical
@@ -43,7 +50,7 @@ plots:
 unit: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

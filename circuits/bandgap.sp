@@ -19,9 +19,76 @@ xq2g c c vss vss npn13G2 Nx=1
 xq2h c c vss vss npn13G2 Nx=1
 
 * delta-VBE and VBE resistors
-xr1 b c vss rppd w=1u l=58u $ 15.2k, sets the PTAT part
-xr2a a vss vss rppd w=1u l=428u $ 111k, ratio to R1 set for least curvature with the rppd TC
-xr2b b vss vss rppd w=1u l=428u
+* Every resistor is a chain of the same 4.40k unit strip, drawn interleaved in one row. R1 is 17 groups of
+* five strips in parallel (15.0k, sets the PTAT part) and R2a and R2b are 25 strips each (110k). The ratio
+* of 125 to 17 gives the least curvature with the rppd TC, and the unit's contact ends count in both.
+xr1_1 b r1_1 vss rppd w=1u l=16.865u m=5
+xr1_2 r1_1 r1_2 vss rppd w=1u l=16.865u m=5
+xr1_3 r1_2 r1_3 vss rppd w=1u l=16.865u m=5
+xr1_4 r1_3 r1_4 vss rppd w=1u l=16.865u m=5
+xr1_5 r1_4 r1_5 vss rppd w=1u l=16.865u m=5
+xr1_6 r1_5 r1_6 vss rppd w=1u l=16.865u m=5
+xr1_7 r1_6 r1_7 vss rppd w=1u l=16.865u m=5
+xr1_8 r1_7 r1_8 vss rppd w=1u l=16.865u m=5
+xr1_9 r1_8 r1_9 vss rppd w=1u l=16.865u m=5
+xr1_10 r1_9 r1_10 vss rppd w=1u l=16.865u m=5
+xr1_11 r1_10 r1_11 vss rppd w=1u l=16.865u m=5
+xr1_12 r1_11 r1_12 vss rppd w=1u l=16.865u m=5
+xr1_13 r1_12 r1_13 vss rppd w=1u l=16.865u m=5
+xr1_14 r1_13 r1_14 vss rppd w=1u l=16.865u m=5
+xr1_15 r1_14 r1_15 vss rppd w=1u l=16.865u m=5
+xr1_16 r1_15 r1_16 vss rppd w=1u l=16.865u m=5
+xr1_17 r1_16 c vss rppd w=1u l=16.865u m=5
+xr2a_1 a r2a_1 vss rppd w=1u l=16.865u
+xr2a_2 r2a_1 r2a_2 vss rppd w=1u l=16.865u
+xr2a_3 r2a_2 r2a_3 vss rppd w=1u l=16.865u
+xr2a_4 r2a_3 r2a_4 vss rppd w=1u l=16.865u
+xr2a_5 r2a_4 r2a_5 vss rppd w=1u l=16.865u
+xr2a_6 r2a_5 r2a_6 vss rppd w=1u l=16.865u
+xr2a_7 r2a_6 r2a_7 vss rppd w=1u l=16.865u
+xr2a_8 r2a_7 r2a_8 vss rppd w=1u l=16.865u
+xr2a_9 r2a_8 r2a_9 vss rppd w=1u l=16.865u
+xr2a_10 r2a_9 r2a_10 vss rppd w=1u l=16.865u
+xr2a_11 r2a_10 r2a_11 vss rppd w=1u l=16.865u
+xr2a_12 r2a_11 r2a_12 vss rppd w=1u l=16.865u
+xr2a_13 r2a_12 r2a_13 vss rppd w=1u l=16.865u
+xr2a_14 r2a_13 r2a_14 vss rppd w=1u l=16.865u
+xr2a_15 r2a_14 r2a_15 vss rppd w=1u l=16.865u
+xr2a_16 r2a_15 r2a_16 vss rppd w=1u l=16.865u
+xr2a_17 r2a_16 r2a_17 vss rppd w=1u l=16.865u
+xr2a_18 r2a_17 r2a_18 vss rppd w=1u l=16.865u
+xr2a_19 r2a_18 r2a_19 vss rppd w=1u l=16.865u
+xr2a_20 r2a_19 r2a_20 vss rppd w=1u l=16.865u
+xr2a_21 r2a_20 r2a_21 vss rppd w=1u l=16.865u
+xr2a_22 r2a_21 r2a_22 vss rppd w=1u l=16.865u
+xr2a_23 r2a_22 r2a_23 vss rppd w=1u l=16.865u
+xr2a_24 r2a_23 r2a_24 vss rppd w=1u l=16.865u
+xr2a_25 r2a_24 vss vss rppd w=1u l=16.865u
+xr2b_1 b r2b_1 vss rppd w=1u l=16.865u
+xr2b_2 r2b_1 r2b_2 vss rppd w=1u l=16.865u
+xr2b_3 r2b_2 r2b_3 vss rppd w=1u l=16.865u
+xr2b_4 r2b_3 r2b_4 vss rppd w=1u l=16.865u
+xr2b_5 r2b_4 r2b_5 vss rppd w=1u l=16.865u
+xr2b_6 r2b_5 r2b_6 vss rppd w=1u l=16.865u
+xr2b_7 r2b_6 r2b_7 vss rppd w=1u l=16.865u
+xr2b_8 r2b_7 r2b_8 vss rppd w=1u l=16.865u
+xr2b_9 r2b_8 r2b_9 vss rppd w=1u l=16.865u
+xr2b_10 r2b_9 r2b_10 vss rppd w=1u l=16.865u
+xr2b_11 r2b_10 r2b_11 vss rppd w=1u l=16.865u
+xr2b_12 r2b_11 r2b_12 vss rppd w=1u l=16.865u
+xr2b_13 r2b_12 r2b_13 vss rppd w=1u l=16.865u
+xr2b_14 r2b_13 r2b_14 vss rppd w=1u l=16.865u
+xr2b_15 r2b_14 r2b_15 vss rppd w=1u l=16.865u
+xr2b_16 r2b_15 r2b_16 vss rppd w=1u l=16.865u
+xr2b_17 r2b_16 r2b_17 vss rppd w=1u l=16.865u
+xr2b_18 r2b_17 r2b_18 vss rppd w=1u l=16.865u
+xr2b_19 r2b_18 r2b_19 vss rppd w=1u l=16.865u
+xr2b_20 r2b_19 r2b_20 vss rppd w=1u l=16.865u
+xr2b_21 r2b_20 r2b_21 vss rppd w=1u l=16.865u
+xr2b_22 r2b_21 r2b_22 vss rppd w=1u l=16.865u
+xr2b_23 r2b_22 r2b_23 vss rppd w=1u l=16.865u
+xr2b_24 r2b_23 r2b_24 vss rppd w=1u l=16.865u
+xr2b_25 r2b_24 vss vss rppd w=1u l=16.865u
 
 * amplifier tail and input pair
 xmtail tail pgate vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ unit, 10 uA
@@ -74,14 +141,5 @@ xmoffs sg en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xmoffdet det en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffd d1 en_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffo o1 en_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wire loads
-xcw_pgate pgate vss cparasitic c=20f
-xcw_out ota_out vss cparasitic c=10f
-xcw_a a vss cparasitic c=8f
-xcw_b b vss cparasitic c=8f
-xcw_c c vss cparasitic c=5f
-xcw_o1 o1 vss cparasitic c=5f
-xcw_tail tail vss cparasitic c=5f
 
 .ends bandgap

@@ -1,0 +1,69 @@
+* satbias bandgap core loop margin with a Tian probe
+.include ../circuits/trim_dac.sp
+.include ../circuits/level_shifter.sp
+.include lib/fixture.sp
+
+.param vdd=3.3 vdd_logic=1.2
+
+vlogic vdd_logic 0 {vdd_logic}
+vsupply vdd 0 {vdd}
+xbuf_en en vdd_logic vdd_logic 0 sg13g2_buf_1
+xshift en en_h en_hb vdd vdd_logic 0 level_shifter
+xpins code4 code3 code2 code1 code0 search cmp_clk vdd_logic 0 code_pins code=16
+
+* Probe between the OTA output and the gate line
+xdut vdd 0 en_h en_hb loop_a loop_b icore bandgap
+vprobe loop_b loop_a dc 0 ac 1
+iprobe 0 loop_a dc 0 ac 0
+
+* Core output into the trim DAC's input branch
+* The DAC output returns to vdd through a meter, because its current is the one that the mirror copies to iref.
+xdac vdd 0 vdd_logic icore imaster code4 code3 code2 code1 code0 search trim_dac
+vmaster vdd imaster 0
+
+* Gate line loads of the macro
+* Eight units in the four output channels, two in the comparator, each into a diode, and the top-level wire
+xlna_cas lna_cas loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xlna_sink lna_sink loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xmixer_cas mixer_cas loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xmixer_sink mixer_sink loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xlo_cas lo_cas loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xlo_sink lo_sink loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xpa_cas pa_cas loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xpa_sink pa_sink loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xcmp_tail cmp_tail loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
+xcmp_sink cmp_sink loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
+xlna_cas_diode lna_cas lna_cas 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xlna_sink_diode lna_sink lna_sink 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmixer_cas_diode mixer_cas mixer_cas 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmixer_sink_diode mixer_sink mixer_sink 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xlo_cas_diode lo_cas lo_cas 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xlo_sink_diode lo_sink lo_sink 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpa_cas_diode pa_cas pa_cas 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpa_sink_diode pa_sink pa_sink 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcmp_tail_diode cmp_tail cmp_tail 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcmp_sink_diode cmp_sink cmp_sink 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+cwire loop_b 0 60f
+
+.control
+op
+let iref_ua = abs(i(vmaster)) * 1e6
+print iref_ua
+ac dec 40 10 1g
+let va = v(loop_a)
+let vb = v(loop_b)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 1g
+let ip = i(vprobe)
+let va_re = real(ac1.va)
+let va_im = imag(ac1.va)
+let vb_re = real(ac1.vb)
+let vb_im = imag(ac1.vb)
+let ip_re = real(ip)
+let ip_im = imag(ip)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata probe.txt va_re va_im vb_re vb_im ip_re ip_im
+.endc
