@@ -17,9 +17,14 @@ vprobe loop_b loop_a dc 0 ac 1
 iprobe 0 loop_a dc 0 ac 0
 
 * Core output into the trim DAC's input branch
-* The DAC output returns to vdd through a meter, because its current is the one that the mirror copies to iref.
 xdac vdd 0 vdd_logic icore imaster code4 code3 code2 code1 code0 search trim_dac
-vmaster vdd imaster 0
+
+* DAC output into a copy of the mirror's input branch
+* The meter in its source reads the current that the mirror copies 1:1 to iref.
+vmaster vdd master_top 0
+xmaster_bias master_gate imaster 0 rppd w=1u l=58u
+xmaster_src master_d master_gate master_top vdd sg13_hv_pmos w=8u l=0.6u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xmaster_cas master_gate imaster master_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
 
 * Gate line loads of the macro
 * Eight units in the four output channels, two in the comparator, each into a diode, and the top-level wire
