@@ -46,6 +46,7 @@ function: logic
 
 plots:
 	$(PYTHON) tools/plots.py
+	$(PYTHON_EXE) layout/bandgap.py build/gds/bandgap.gds --png doc/plots/bandgap_layout.png
 
 unit: logic
 	$(PYTHON) -m pytest -q tests

@@ -5,6 +5,10 @@
 
 .param vdd=3.3 vdd_logic=1.2
 
+* Give every node a path to ground, because the extracted resistor bodies are joined to the rest by capacitance
+* only and leave the operating point without a pivot.
+.option rshunt=1e9
+
 vlogic vdd_logic 0 {vdd_logic}
 vsupply vdd 0 {vdd}
 xbuf_en en vdd_logic vdd_logic 0 sg13g2_buf_1

@@ -500,11 +500,28 @@ def draw(path):
     print(f"bandgap: {box.width():.2f} x {box.height():.2f} um written to {path}")
 
 
+def picture(gds, png, width=900, height=560):
+    """Plot of the drawn cell with the kit's layer colours."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(KIT / "libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), width, height)
+    print(f"bandgap: plot written to {png}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="?", default="build/gds/bandgap.gds")
+    parser.add_argument("--png", help="also plot the cell into this file")
     args = parser.parse_args()
     draw(args.gds)
+    if args.png:
+        picture(args.gds, args.png)
 
 
 if __name__ == "__main__":

@@ -117,6 +117,31 @@ transient.
 **Wake-up settling of 1.4 to 1.8 us.** The loop slewed slowly while the core was still off. The weak-inversion
 input pair and the larger tail kick brought the bandgap's own settling to 0.8 to 1.0 us.
 
+## Bandgap layout
+
+**Resistor ratio of unit strips.** R2a and R2b over R1 is 7.35 in the kit's model, because each rppd strip
+carries about 70 ohm of contact ends. Chains of one unit strip reach that ratio only with many strips: 59 to 8
+would be 0.35% high. R1 is therefore 17 groups of five strips in parallel and R2a and R2b are 25 strips each,
+all 16.865 um long, which gives 125/17 (0.05% from the single-resistor ratio), R1 within 0.01% and R2 within
+0.04% of the single resistors.
+
+**Metal1 notch at the npn13G2 collector.** The first drawing put a Via1 landing pad on the collector bar, and
+the pad and the base-collector strap left a 0.07 um notch (M1.b). The collector bar encloses the via on its own,
+so the pad was dropped there.
+
+**Metal1 area of narrow devices.** The source and drain strips of the 0.45 um wide devices, with a 0.29 um
+landing pad, stayed under 0.09 um2 (M1.d). The landing pad now covers the top 0.45 um of every strip.
+
+**Contacts off the grid in the tap rings.** Contacts spread evenly along each side of a ring fell off the 5 nm
+grid. They are now placed at a fixed 0.5 um pitch from a corner that is snapped to the grid.
+
+**No operating point for the core alone.** The first `core_loop` testbench returned the DAC output straight to
+vdd. Its operating point failed at the fast corner (gmin stepping, source stepping and the transient operating
+point all stopped, with the timestep too small in the Q1 self-heating network). Node sets on every HBT thermal
+node made it converge, but the extracted netlist renumbers the Q2 units, so their names can't be given. The DAC
+output now feeds a copy of the mirror's input branch, as in the macro, and the operating point converges in about
+5 s at every corner.
+
 ## Testbenches and co-simulation
 
 **Measures of dot lines are not vectors.** Results of `.meas` lines are not visible to `let` in the control
