@@ -112,16 +112,15 @@ xrz o1 z vss rppd w=1u l=46u $ 12k, zero near the output pole
 xcc z ota_out cap_cmim w=44u l=44u $ 2.9 pF
 
 * start-up release
-* The unit copy lets the kick go at about 65% of the final current at ss and
-* -40 C. The sink follows the supply and the MOS corner, so two units copying
-* the Q2 current add their share near the final current and make the release
-* complete at ff, -40 C and 3.6 V as well.
-xmsense sg pgate vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ unit copy of the core current
-xq3a det c vss vss npn13G2 Nx=1
-xq3b det c vss vss npn13G2 Nx=1
-xmdet det det vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gm/ID 5 at L 4u, 0.48 uA/um
-xmdetcopy sg det vdd vdd sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 8 times the detector
-xmsink sg en vss vss sg13_hv_nmos w=0.45u l=23u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 5.8 uA at ss and -40 C, 11 uA at ff, -40 C and 3.6 V
+* The sense current reaches the release comparator only through a VBE and VGS
+* stack, so on a slow ramp the kick holds until the supply can carry the core.
+xmsense cg pgate vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ unit copy of the core current
+xq4 cg cg cgm vss npn13G2 Nx=1
+xmstack cgm cgm vss vss sg13_hv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ gm/ID 4 at L 2u, 5 uA/um
+xmdetsink det cgm vss vss sg13_hv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmdet det det vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ unit
+xmdetcopy sg det vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ unit, lets the kick go at about 65% of the final current at ss and -40 C
+xmsink sg en vss vss sg13_hv_nmos w=0.45u l=23u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 5.8 uA at ss and -40 C
 
 * start-up kick into branch A and the amplifier tail
 xmkicka a sg vdd vdd sg13_hv_pmos w=0.45u l=20u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ about 2 uA, sets the sign of the error
@@ -139,6 +138,8 @@ xmoffp pgate en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2
 xmoffb pb2 en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffs sg en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffdet det en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoffcg cg en_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoffcgm cgm en_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffd d1 en_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffo o1 en_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
