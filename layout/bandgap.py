@@ -422,11 +422,10 @@ def build(global_nets):
     x, y = ring(drawing, array_box, "p")
     top_row.pins.append(Pin("vss", x, y))
 
-    # Start-up detector pair in its own ring
+    # Start-up sense diode in its own ring
     detector = Row(drawing, array_box[2] + 3.0, top_row.y)
     detector.x += 0.7
-    detector.npn("det", "c", "vss")
-    detector.npn("det", "c", "vss")
+    detector.npn("cg", "cg", "cgm")
     detector_box = (array_box[2] + 2.0, top_row.bottom - 1.5, detector.right + 1.5, top_row.top + 1.5)
     x, y = ring(drawing, detector_box, "p")
     detector.pins.append(Pin("vss", x, y))
@@ -446,8 +445,10 @@ def build(global_nets):
     row.mos(nmos, 0.45, 23, 1, "sg", "en", "vss")
     row.mos(nmos, 0.7, 20, 1, "surge", "en", "vss")
     row.mos(nmos, 2, 0.5, 1, "vdd", "surge", "pgate")
-    row.mos(nmos, 1, 0.5, 1, "d1", "en_b", "vss")
-    row.mos(nmos, 1, 0.5, 1, "o1", "en_b", "vss")
+    row.mos(nmos, 2, 2, 2, "cgm", "cgm", "vss")
+    row.mos(nmos, 2, 2, 2, "det", "cgm", "vss")
+    for drain in ("cg", "cgm", "d1", "o1"):
+        row.mos(nmos, 1, 0.5, 1, drain, "en_b", "vss")
     box = enclose(drawing, row, "vss", "p")
     row.x = box[2] + 1.0
     row.lying_strip(46, "o1", "z")
@@ -456,15 +457,14 @@ def build(global_nets):
     # PMOS row on vdd: pgate units interdigitated with dummies
     row = Row(drawing, 1.6, y + 1.6)
     pmos = "pmosHV"
-    units = ["dummy", "a", "b", "icore", "tail", "sg", "surge", "sg", "tail", "icore", "b", "a", "dummy",
-             "ota_out", "pb2", "ota_out", "dummy"]
+    units = ["dummy", "a", "b", "icore", "tail", "cg", "surge", "cg", "tail", "icore", "b", "a", "dummy",
+             "ota_out", "pb2", "ota_out", "dummy", "det", "sg", "sg", "det", "dummy"]
+    gates = {"ota_out": "pb2", "pb2": "pb2", "det": "det", "sg": "det"}
     for drain in units:
         if drain == "dummy":
             row.mos(pmos, 7, 2, 1, "vdd", "vdd", "vdd")
         else:
-            row.mos(pmos, 7, 2, 1, drain, "pb2" if drain in ("ota_out", "pb2") else "pgate", "vdd")
-    row.mos(pmos, 2, 4, 1, "det", "det", "vdd")
-    row.mos(pmos, 16, 4, 2, "sg", "det", "vdd")
+            row.mos(pmos, 7, 2, 1, drain, gates.get(drain, "pgate"), "vdd")
     row.mos(pmos, 0.45, 20, 1, "a", "sg", "vdd")
     row.mos(pmos, 0.45, 5, 1, "tail", "sg", "vdd")
     for drain in ("pgate", "pb2", "sg", "det"):
