@@ -69,10 +69,39 @@ mismatch samples of the trimmed bench at the slow corner, the load currents ran 
 kit draws each npn13G2 unit's emitter area with a sigma of 10%, and the one-unit replica's error passes straight
 into its channel. The pending list keeps this as an open design item.
 
-Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, the bandgap layout
-(which the trimmed reference row binds), and the four planted faults. The pending list also keeps a second open
+Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, the extracted bandgap
+in the macro's own configuration (which the trimmed reference row binds), and three of the four planted faults. The pending list also keeps a second open
 design item: on a supply ramp at the slow corner the start-up kick lets go before each branch carries 60% of its
 final current.
+
+## Bandgap layout
+
+The bandgap cell is drawn by `layout/bandgap.py` from the kit's PCells, placed one at a time, with wiring drawn
+by the script. Q1 sits in the middle of a 3 x 3 npn13G2 array with the eight Q2 units around it, inside a
+substrate ring. R1, R2a and R2b are one row of 139 rppd unit strips (16.865 um long) with a dummy at each end: R1
+is 17 groups of five strips in parallel and R2a and R2b are 25 strips each, spread and mirrored along the row. The
+pgate units, the OTA input pair, the first-stage mirror and the detector mirror are single fingers, interdigitated
+with dummies inside guard rings, and the input pair has its own well on the tail. Each net has one Metal3 track in
+the channel above its row, with a Metal2 stub from every terminal, and Metal4 trunks on the left join the
+channels. The ports are labelled on Metal3, with ota_out and pgate as separate pins.
+
+![Bandgap layout](doc/plots/bandgap_layout.png)
+
+`signoff run signoff/bandgap.toml` gave these figures for the cell:
+
+| Check | Limit | Figure |
+|---|---|---|
+| DRC, kit deck | 0 errors | 0 |
+| LVS against `circuits/bandgap.sp` | match | match |
+| Area | | 211.82 x 123.92 um (26248 um2) |
+| core_stability, typical, extracted | 50 degrees | 62.89 degrees (unity gain 2.67 MHz) |
+| core_stability, slow, extracted | 50 degrees | 65.25 degrees (unity gain 3.22 MHz) |
+| core_stability, fast, extracted | 50 degrees | no value, the operating point does not converge |
+| fault_layout, short R1 strap | caught by LVS | caught |
+
+On the schematic the same testbench (`core_loop`) gives 71.96, 75.0 and 66.79 degrees at typical, slow and fast,
+and the macro's `bandgap_loop` gives 66.46 degrees at fast, so the core alone agrees with the macro within
+0.4 degrees. The wiring costs about 9 degrees at typical and 10 at slow.
 
 ## Pins
 
@@ -121,6 +150,7 @@ is on the pending list in `signoff/pending`.
 | `make` | compiles the trim logic for co-simulation, builds the gm/ID tables and runs the function testbench at the typical corner, printing the four load currents |
 | `make test` | runs the unit tests of the project's measurement code, then `signoff run` on each configuration in `signoff/` |
 | `make gmid` | sweeps the four MOS devices and writes the gm/ID tables to `build/gmid/` |
+| `make layout` | draws the bandgap cell from the kit's PCells into `build/gds/bandgap.gds` |
 | `make plots` | redraws the datasheet plots from the last `signoff run` |
 
 `make test` is the test command, and `.ci/run` installs what it needs (pytest from PyPI) and calls it. On this
@@ -135,6 +165,7 @@ table. The sign-off run takes nearly all of it. Most of it goes to three testben
 | rtl/, tb/ | the trim logic in SystemVerilog, its self-checking testbench, reset test and pin wrapper for co-simulation |
 | flow/ | the trim logic's configuration and constraints for the stock OpenROAD flow, and its timing script |
 | benches/ | ngspice testbenches, one for each row of the specification |
+| layout/ | the script that draws the bandgap cell and plots it |
 | tools/ | gm/ID sweeps, the trimmed command bench, the measurements that the benches leave to Python, and the plots |
 | signoff/ | the sign-off configuration, the specification's limits (a locked copy) and the pending list |
 | doc/ | datasheet, design review, design notes and plots |

@@ -139,8 +139,23 @@ grid. They are now placed at a fixed 0.5 um pitch from a corner that is snapped 
 vdd. Its operating point failed at the fast corner (gmin stepping, source stepping and the transient operating
 point all stopped, with the timestep too small in the Q1 self-heating network). Node sets on every HBT thermal
 node made it converge, but the extracted netlist renumbers the Q2 units, so their names can't be given. The DAC
-output now feeds a copy of the mirror's input branch, as in the macro, and the operating point converges in about
-5 s at every corner.
+output now feeds a copy of the mirror's input branch, as in the macro, and the schematic's operating point
+converges in about 5 s at every corner.
+
+**Floating resistor bodies in the extracted netlist.** Magic extracts each rppd body as a net joined to the rest
+by capacitance only, and signoff ties such nets to ground through 1e15 ohm. The operating point of the extracted
+core then failed at every corner. The `core_loop` testbench now sets `rshunt=1e9`, which converges at typical and
+slow through ngspice's transient fallback.
+
+**Phase margin lost to the wiring.** The extracted core has 62.89 degrees at typical and 65.25 at slow
+(`signoff run signoff/bandgap.toml`), against 71.96 and 75.0 on the schematic. The row's 50 degrees holds, but
+the plan's 65 degrees for wake-up does not at typical. The long Metal3 tracks and Metal4 trunks of o1, ota_out
+and pgate are the likely cause, and a shorter route for them is the next step.
+
+**No operating point for the extracted core at the fast corner.** At ff, 125 C and 3.6 V the extracted netlist
+still fails in gmin stepping, source stepping and the transient fallback. Node sets on the ports and explicit
+transient ramps of 1 us and 10 us (`optran`) were tried without success, so core_stability has no extracted
+figure at fast and stays on the pending list.
 
 ## Testbenches and co-simulation
 
