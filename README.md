@@ -78,7 +78,7 @@ final current.
 
 The bandgap cell is drawn by `layout/bandgap.py` from the kit's PCells, placed one at a time, with wiring drawn
 by the script. Q1 sits in the middle of a 3 x 3 npn13G2 array with the eight Q2 units around it, inside a
-substrate ring. R1, R2a and R2b are one row of 139 rppd unit strips (16.865 um long) with a dummy at each end: R1
+substrate ring. R1, R2a and R2b are one row of 135 rppd unit strips (16.865 um long) with a dummy at each end. R1
 is 17 groups of five strips in parallel and R2a and R2b are 25 strips each, spread and mirrored along the row. The
 pgate units, the OTA input pair, the first-stage mirror and the detector mirror are single fingers, interdigitated
 with dummies inside guard rings, and the input pair has its own well on the tail. Each net has one Metal3 track in

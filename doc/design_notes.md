@@ -153,9 +153,10 @@ the plan's 65 degrees for wake-up does not at typical. The long Metal3 tracks an
 and pgate are the likely cause, and a shorter route for them is the next step.
 
 **No operating point for the extracted core at the fast corner.** At ff, 125 C and 3.6 V the extracted netlist
-still fails in gmin stepping, source stepping and the transient fallback. Node sets on the ports and explicit
-transient ramps of 1 us and 10 us (`optran`) were tried without success, so core_stability has no extracted
-figure at fast and stays on the pending list.
+still fails in gmin stepping, source stepping and the transient fallback. Node sets on the ports and on the Q1
+thermal node, and explicit transient ramps of 1 us and 10 us (`optran`), were tried without success, so
+core_stability has no extracted figure at fast and stays on the pending list. The testbench is bounded to four
+minutes a run so that the failure does not hold up CI.
 
 ## Testbenches and co-simulation
 
