@@ -21,7 +21,7 @@ xq2h c c vss vss npn13G2 Nx=1
 * delta-VBE and VBE resistors
 * Every resistor is a chain of the same 4.40k unit strip, drawn interleaved in one row. R1 is 17 groups of
 * five strips in parallel (15.0k, sets the PTAT part) and R2a and R2b are 25 strips each (110k). The ratio
-* of 125 to 17 gives the least curvature with the rppd TC, and the unit's contact ends count in both.
+* of 125 to 17 keeps the ratio set for least curvature with the rppd TC, contact ends included.
 xr1_1 b r1_1 vss rppd w=1u l=16.865u m=5
 xr1_2 r1_1 r1_2 vss rppd w=1u l=16.865u m=5
 xr1_3 r1_2 r1_3 vss rppd w=1u l=16.865u m=5
