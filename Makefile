@@ -1,12 +1,17 @@
 # satbias build and tests
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/trim_logic.vvp
 
+<<<<<<< HEAD
 .PHONY: all deps logic gmid function test unit signoff plots logic-bench logic-reset startup-mismatch clean
+=======
+.PHONY: all logic gmid layout function test unit signoff plots logic-bench logic-reset clean
+>>>>>>> layout
 
-all: logic gmid function
+all: logic gmid layout function
 
 # Python packages of the tests and plots
 deps:
@@ -36,6 +41,12 @@ gmid: build/gmid/sg13_hv_nmos_typical.csv
 build/gmid/sg13_hv_nmos_typical.csv: tools/gmid.py tools/kit.py
 	$(PYTHON) tools/gmid.py build
 
+# Bandgap cell from the kit's PCells
+layout: build/gds/bandgap.gds
+
+build/gds/bandgap.gds: layout/bandgap.py
+	$(PYTHON_EXE) layout/bandgap.py $@
+
 # Main job: function bench at the typical corner
 function: logic
 	signoff sim signoff/satbias.toml function --corner typical
@@ -47,11 +58,12 @@ startup-mismatch:
 
 plots: deps
 	$(PYTHON) tools/plots.py
+	$(PYTHON_EXE) layout/bandgap.py build/gds/bandgap.gds --png doc/plots/bandgap_layout.png
 
 unit: deps logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
