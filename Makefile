@@ -5,11 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/trim_logic.vvp
 
-<<<<<<< HEAD
-.PHONY: all deps logic gmid function test unit signoff plots logic-bench logic-reset startup-mismatch clean
-=======
-.PHONY: all logic gmid layout function test unit signoff plots logic-bench logic-reset clean
->>>>>>> layout
+.PHONY: all deps logic gmid layout function test unit signoff plots logic-bench logic-reset startup-mismatch clean
 
 all: logic gmid layout function
 

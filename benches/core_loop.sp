@@ -9,8 +9,8 @@
 * only and leave the operating point without a pivot.
 .option rshunt=1e9
 
-vlogic vdd_logic 0 {vdd_logic}
-vsupply vdd 0 {vdd}
+vlogic vdd_logic 0 dc {vdd_logic} pwl(0 0 1u {vdd_logic})
+vsupply vdd 0 dc {vdd} pwl(0 0 1u 0 3u {vdd})
 xbuf_en en vdd_logic vdd_logic 0 sg13g2_buf_1
 xshift en en_h en_hb vdd vdd_logic 0 level_shifter
 xpins code4 code3 code2 code1 code0 search cmp_clk vdd_logic 0 code_pins code=16
@@ -55,6 +55,15 @@ xcmp_sink_diode cmp_sink cmp_sink 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p p
 cwire loop_b 0 60f
 
 .control
+* Settle from power-up, then solve the operating point from that state
+* A DC solve of the whole macro from scratch fails in the HBT self-heating, so the settled node voltages of a
+* power-up transient seed it as nodesets.
+tran 10n 15u 0 100n uic
+wrnodev settled.ic
+shell 'sed -e "/^\.control/,/^\.endc/d" run.sp | grep -v -x -F .end > loop_op.sp'
+shell 'sed -e "s/^\.ic /.nodeset /" settled.ic >> loop_op.sp'
+shell 'echo .end >> loop_op.sp'
+source loop_op.sp
 op
 let iref_ua = abs(i(vmaster)) * 1e6
 print iref_ua
