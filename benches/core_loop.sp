@@ -56,7 +56,7 @@ cwire loop_b 0 60f
 
 .control
 * Settle from power-up, then solve the operating point from that state
-* A DC solve of the whole macro from scratch fails in the HBT self-heating, so the settled node voltages of a
+* A DC solve from scratch fails in the HBT self-heating, so the settled node voltages of a
 * power-up transient seed it as nodesets.
 tran 10n 15u 0 100n uic
 wrnodev settled.ic
