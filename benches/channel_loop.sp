@@ -3,6 +3,7 @@
 .include lib/fixture.sp
 
 .param vdd=3.3 vdd_logic=1.2
+.option trtol=1
 
 vlogic vdd_logic 0 dc {vdd_logic} pwl(0 0 1u {vdd_logic})
 vsupply vdd 0 dc {vdd} pwl(0 0 1u 0 3u {vdd})
@@ -10,9 +11,12 @@ xbuf_en en vdd_logic vdd_logic 0 sg13g2_buf_1
 xpins code4 code3 code2 code1 code0 search cmp_clk vdd_logic 0 code_pins code=16
 
 * Probe between the lna channel's node X and follower gate
+* The mirror and channels take en_h in place of the core-ready gate, whose output is a static rail once
+* enabled, because a DC solve through the gate does not converge at the fast corner.
 xdut vdd vdd_logic 0 en iref vtrim base_lna base_mixer base_lo base_pa
 + code4 code3 code2 code1 code0 search cmp_clk cmp_out
-+ pgate pgate loop_a loop_b x_mixer x_mixer x_lo x_lo x_pa x_pa satbias_open
++ pgate pgate loop_a loop_b x_mixer x_mixer x_lo x_lo x_pa x_pa
++ en_h en_hb ready ready_b en_h en_hb satbias_open
 vprobe loop_b loop_a dc 0 ac 1
 iprobe 0 loop_a dc 0 ac 0
 
@@ -33,8 +37,6 @@ source loop_op.sp
 op
 let iref_ua = v(iref) / 30k * 1e6
 print iref_ua
-let ready_v = v(xdut.ready)
-print ready_v
 ac dec 40 10 1g
 let va = v(loop_a)
 let vb = v(loop_b)

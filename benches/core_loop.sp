@@ -4,6 +4,7 @@
 .include lib/fixture.sp
 
 .param vdd=3.3 vdd_logic=1.2
+.option trtol=1
 
 * Give every node a path to ground, because the extracted resistor bodies are joined to the rest by capacitance
 * only and leave the operating point without a pivot.

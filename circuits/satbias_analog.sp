@@ -1,9 +1,10 @@
 * satbias analog top level
 
-* Loops open at two port pairs for the stability benches
+* Loops open at two port pairs, and the core-ready gate at a third, for the stability benches
 .subckt satbias_open vdd vdd_logic vss en iref vtrim base_lna base_mixer base_lo base_pa
 + code4 code3 code2 code1 code0 search cmp_clk cmp_out
 + ota_out pgate x_lna xg_lna x_mixer xg_mixer x_lo xg_lo x_pa xg_pa
++ en_h en_hb ready ready_b on on_b
 
 * Logic outputs through kit buffers
 xbuf_code4 code4_b code4 vdd_logic vss sg13g2_buf_1
@@ -23,14 +24,14 @@ xshift_search search_b search_h search_hb vdd vdd_logic vss level_shifter
 xbandgap vdd vss en_h en_hb ota_out pgate icore bandgap
 xdac vdd vss vdd_logic icore imaster code4_b code3_b code2_b code1_b code0_b search_b trim_dac
 xready vdd vss en_h en_hb pgate ready ready_b core_ready
-xmirror vdd vss ready ready_b pgate imaster iref x_lna x_mixer x_lo x_pa bias_mirror
+xmirror vdd vss on on_b pgate imaster iref x_lna x_mixer x_lo x_pa bias_mirror
 xcomparator vdd vss vdd_logic pgate search_h clk_h iref vtrim cmp_out trim_comparator
 
 * Output channels
-xlna vdd vss ready ready_b pgate x_lna xg_lna base_lna bias_channel
-xmixer vdd vss ready ready_b pgate x_mixer xg_mixer base_mixer bias_channel
-xlo vdd vss ready ready_b pgate x_lo xg_lo base_lo bias_channel
-xpa vdd vss ready ready_b pgate x_pa xg_pa base_pa bias_channel
+xlna vdd vss on on_b pgate x_lna xg_lna base_lna bias_channel
+xmixer vdd vss on on_b pgate x_mixer xg_mixer base_mixer bias_channel
+xlo vdd vss on on_b pgate x_lo xg_lo base_lo bias_channel
+xpa vdd vss on on_b pgate x_pa xg_pa base_pa bias_channel
 
 * Top-level wire loads
 xcw_pgate pgate vss cparasitic c=60f
@@ -43,5 +44,6 @@ xcw_imaster imaster vss cparasitic c=20f
 + code4 code3 code2 code1 code0 search cmp_clk cmp_out
 xopen vdd vdd_logic vss en iref vtrim base_lna base_mixer base_lo base_pa
 + code4 code3 code2 code1 code0 search cmp_clk cmp_out
-+ pgate pgate x_lna x_lna x_mixer x_mixer x_lo x_lo x_pa x_pa satbias_open
++ pgate pgate x_lna x_lna x_mixer x_mixer x_lo x_lo x_pa x_pa
++ en_h en_hb ready ready_b ready ready_b satbias_open
 .ends satbias_analog
