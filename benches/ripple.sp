@@ -3,7 +3,7 @@
 .include lib/fixture.sp
 
 .param vdd=3.3 vdd_logic=1.2 ripple_freq=1e6
-.param settle=12u
+.param settle=10u
 .csparam ripple_freq={ripple_freq}
 .csparam settle={settle}
 .option method=gear reltol=1e-4
@@ -29,8 +29,8 @@ save i(v.xloads.vc_lna) i(v.xloads.vc_mixer) i(v.xloads.vc_lo) i(v.xloads.vc_pa)
 let period = 1 / ripple_freq
 let stop_time = settle + 2 * period
 let step = period / 40
-if step gt 50n
-  let step = 50n
+if step gt 250n
+  let step = 250n
 end
 tran 2n $&stop_time 0 $&step uic
 

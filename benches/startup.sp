@@ -18,7 +18,7 @@ vtrim_source vtrim_pin 0 0.6
 xtester iref vtrim vtrim_pin 0 tester
 xloads base_lna base_mixer base_lo base_pa 0 four_loads
 
-.tran 10n {ramp_time + 30u} 0 {ramp_time / 5000 + 20n} uic
+.tran 10n {ramp_time + 30u} 0 {ramp_time / 1000 + 20n} uic
 
 .control
 save v(iref) @n.xdut.xopen.xbandgap.xmkicka.nsg13_hv_pmos[ids] @n.xdut.xopen.xbandgap.xmkickt.nsg13_hv_pmos[ids]

@@ -50,6 +50,9 @@ def search_deck(header, netlist, vdd_logic):
     bits = [f"meas tran bit{bit} find v(code{bit}) at=36u" for bit in range(5)]
     return "\n".join([
         *opening("satbias trim search", at_temperature(header, TRIM_TEMP), netlist),
+        # Loosen the tolerance for the search alone, because its decisions are 7.5 mV apart at iref and the
+        # latch's regeneration at each strobe costs most of the run.
+        ".option reltol=1e-3",
         '.include "logic_cosim.sp"',
         f"vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})",
         "vsupply vdd 0 pwl(0 0 1u 0 3u 3.3)",
