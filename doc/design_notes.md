@@ -142,6 +142,47 @@ transient.
 **Wake-up settling of 1.4 to 1.8 us.** The loop slewed slowly while the core was still off. The weak-inversion
 input pair and the larger tail kick brought the bandgap's own settling to 0.8 to 1.0 us.
 
+**Gate line moving with vss at 1 MHz.** The OTA's Miller capacitor couples its output to the first stage's
+output, whose mirror load and NMOS driver are referred to vss, so at high frequency the gate line follows vss. On
+the ripple testbench at typical and 1 MHz the gate line moved 34 mV peak to peak against vdd and the loads 21.7%.
+
+**A vdd-referred OTA, not adopted yet.** The first stage was made symmetric with a PMOS mirror into its output,
+the second stage became a PMOS common-source driver of two units with an NMOS load, and the Miller capacitor runs
+from the OTA output to that vdd-referred node. With the load biased from a half-unit copy of the gate line, the copy
+closed a positive loop around the second stage, and the operating point of the bandgap_loop testbench failed in gmin
+and source stepping. The load was then biased from an en_b-gated PMOS source (w=0.45u, l=8u) into an NMOS diode
+and reached the load through four 111 kohm strips and 5.8 pF, so the 5% that this source moves with the supply is
+filtered above 60 kHz. A kick of about 8 uA into the filtered node turns the load on from the zero state. On the
+ripple testbench at typical and 1 MHz the output copy of the core current then moved 0.15%, the loads 1.49% and the
+gate line 0.30 mV peak to peak. At typical and 10 MHz the figures were 4.8%, 10.6% and 8.1 mV, and at slow and
+10 kHz they were 0.026%, 0.048% and 0.03 mV. The run at typical and 10 kHz stopped with "timestep too small" in a
+load npn13G2 at 4.56 us, 0.56 us after enable. With a 24 kohm zero resistor the bandgap_loop phase margin was 83.6,
+86.7 and 73.9 degrees at typical, slow and fast, with 2.0 to 4.6 MHz of unity gain. A 12 kohm resistor gave 57.1
+degrees at typical. The wakeup testbench gave a settling time of 1.33, 1.68 and 1.06 us and a peak of 100.0,
+100.0 and 100.4% at typical, slow and fast. On the startup testbench, with the new kick in the kick sum, iref was
+20.09, 18.24 and 22.18 uA on both ramps, and the release current stayed under 0.02 nA. On the 1 ms ramp the hold
+point was 57.5% at slow, under the 60% that the start-up needs. The load kick also counts in the sum whose fall
+marks the release, and the cause of the lower hold point was not traced. Both testbenches counted five SOA warnings
+at slow and fast, all in the channel replicas (Vce up to 1.68 V), and the wakeup testbench counts the same five with
+the present OTA at typical.
+
+**Rejection at 10 MHz.** An AC run of the bandgap_loop testbench with the supply as the source, closed by the
+probe, gave the same gate-line ripple as the transient at 1 and 10 MHz. At 10 MHz the loop gain is about -10 dB with
+its phase near -135 degrees, so the loop no longer helps, and the gate line is held only by the second stage's
+conductance against the capacitance that ties it to vss. Per 100 mV at typical and 10 MHz, twice the second-stage
+current with a 12 kohm zero gave 6.0 mV at 81 degrees, four times gave 4.0 mV at 79 degrees, and 2.9 pF from the
+OTA output to vdd on top of that gave 3.0 mV at 69 degrees. A 1 pF capacitor between the core nodes a and b
+gave 5.7 mV and 61 degrees. Moving the 90 fF of wire load on the gate line and the OTA output from vss to vdd took
+the case with four times the current from 4.0 to 1.6 mV, so the wire estimate carries most of the coupling. About
+0.8 mV is needed for 0.5% of the core current, which is beyond what the second stage's conductance can give, so the
+change is kept out of the circuit until the gate line's capacitance to vss is dealt with.
+
+**Operating point of the loop testbench.** With the present OTA as well, the DC operating point of the
+bandgap_loop testbench failed in gmin and source stepping at typical, and ngspice's transient fallback had not
+finished after 3 minutes. With the vdd-referred OTA, a `.nodeset` of every named node, taken from a 20 us transient
+from a supply ramp at each corner, made it converge directly at typical and slow. At fast the direct iteration still
+failed with a NaN in the HBT self-heating limiter, and the transient fallback converged in about 3 minutes.
+
 ## Testbenches and co-simulation
 
 **Measures of dot lines are not vectors.** Results of `.meas` lines are not visible to `let` in the control
