@@ -33,15 +33,23 @@ channel's own test decks add `.option rshunt=1e12`. The full-circuit testbenches
 cases printed the same figures. The channel decks now delete the old file and fail on "Error" in the log, and the
 project's own measurement code refuses a missing or garbled file.
 
-**Replica collector above 1.6 V at wake-up.** With `.option warn=1` ngspice reports each replica at Vce 1.62 to
-1.76 V in every start-up run (`signoff sim ... startup`, all corners and both ramps) and up to 1.91 V in a finer
-wake-up transient at typical. While the replica is still off, the cascode sits in triode, so the collector
-follows node X as the mirror charges it, and the cascode gate is lifted through its gate-source capacitance
-(2.5 V against 2.25 V settled). The collector comes back to 1.5 V once the replica conducts, about 0.2 us after
-the channel is released. The replica's base is driven through 2 kohm from the follower, so its breakdown is
-BVCER rather than the 1.6 V of the card, but the safe-area rows count every warning and stay open. A capacitor
-on the cascode gate or a bleed on the collector would bring back the saturated-replica overshoot described
-above, so neither has been tried yet.
+**Replica collector above 1.6 V at wake-up.** With `.option warn=1` ngspice reported each replica at Vce 1.62 to
+1.76 V in every start-up run (`signoff sim ... startup`, all corners and both ramps), and a finer wake-up
+transient at typical reached 1.91 V. While the replica was still off, the cascode sat in triode, so the
+collector followed node X as the mirror charged it, and the cascode gate was lifted through its gate-source
+capacitance to 2.5 V against 2.25 V settled. A 0.5 pF cap_cmim from the cascode gate to vss now holds the gate.
+The gate rises more slowly, but the collector still sits at about 0.5 V when the follower starts, so the
+replica never saturates. The wake-up, start-up, power-down and vdd_logic-loss benches now print no warning at
+any corner, and the wake-up peaks stayed at 100.5 to 101.6%.
+
+**No operating point for the loop benches with the core-ready gate.** Once the mirror and channels took the
+gate's output, the DC operating point of bandgap_loop and channel_loop failed in dynamic and true gmin stepping
+and in source stepping at every corner, and the transient fallback ran for over 10 minutes at slow. Nodesets
+from the settled node voltages of a power-up transient (written by `wrnodev` and read back with the deck) fixed
+typical and slow but not fast. Leaving out the gate's hysteresis, or gating only the mirror or only the
+channels, did not help, and ngspice's `optran` landed on the zero state. The loop benches now drive the mirror
+and channels from en_h through extra ports of `satbias_open`, with the settled nodesets, and converge at every
+corner. The gate's output is a static rail in the enabled state, so the loops they measure are the same.
 
 ## Trim DAC, mirror, comparator and level shifter
 
@@ -126,6 +134,13 @@ output is high.
 
 **Timestep too small when vdd_logic falls.** The vdd_logic-loss bench stopped at 20.4 us in a load npn13G2 with
 any fall time from 0.2 to 1 us, with or without the new devices. `trtol=1`, as in the start-up bench, passes.
+
+**Start-up bench on the extracted core.** With the drawn bandgap given to every bench of the macro, the start-up
+bench lost every figure, because it measures the kick and branch currents by device name and the extracted
+netlist renumbers the devices, and bandgap_loop at the fast corner found no operating point. The trimmed bench
+did run on the extracted core at typical (reference 19.75 to 19.94 uA, loads 0.988 to 0.993 mA, `signoff sim
+... trimmed --corner typical`). The macro's configuration therefore still simulates the bandgap schematic, and
+the trimmed reference row stays open.
 
 ## Open findings
 
