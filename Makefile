@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/trim_logic.vvp
 
-.PHONY: all deps logic gmid layout function test unit signoff plots logic-bench logic-reset startup-mismatch clean
+.PHONY: all deps logic gmid layout function test unit signoff plots logic-bench logic-reset startup-mismatch crossed clean
 
 all: logic gmid layout function
 
@@ -51,6 +51,14 @@ function: logic
 # Start-up at the slow corner on the 1 ms ramp, 50 mismatch samples (outside CI)
 startup-mismatch:
 	signoff sim signoff/satbias.toml startup --corner slow --samples 50 --at ramp_time=1e-3 -j 2 --out build/signoff/startup_mismatch
+
+# Short benches at the crossed corners, once (outside CI)
+CROSSED := benches/crossed/crossed.toml
+CROSSED_BENCHES := function active powerdown wakeup logic_loss bandgap_loop channel_loop comparator_offset
+
+crossed: logic
+	signoff sim $(CROSSED) $(CROSSED_BENCHES) --out build/signoff/crossed/benches -j 2 --samples 0
+	signoff sim $(CROSSED) startup --at ramp_time=1e-6 --out build/signoff/crossed/startup -j 2 --samples 0
 
 plots: deps
 	$(PYTHON) tools/plots.py

@@ -318,3 +318,92 @@ values (200 ns and 2 ns at the inputs, 200 ns and 0 ns at the outputs), and hold
 clock edges after code_load fell, because code_in was sampled directly while code_load passed a synchroniser, so
 a code changed right after code_load was taken instead of the held one. code_in now passes the same two stages as
 code_load, and the register loads once on the synchronised rising edge.
+
+## Crossed corners
+
+The sign-off corners pair the slow MOS devices with the low supply, the cold end and the worst-case passives and
+bipolars, and the fast ones with the opposite. The specification's ranges also allow the crossings, so each
+block's shortest testbench was run once at six more corners, with `make crossed`. Its configuration is
+`benches/crossed/crossed.toml`, of kind models with the same cells and ngspice options as the sign-off
+configuration, on the schematics. It has no rows of its own and is kept out of `signoff/`, so CI does not run it.
+Judge its figures against the specification's rows by hand.
+
+| Corner | MOS | Temperature | vdd | vdd_logic | res, cap, hbt |
+|---|---|---|---|---|---|
+| ss_cold_high | ss | -40 C | 3.6 V | 1.32 V | wcs |
+| ff_hot_low | ff | 125 C | 3.0 V | 1.08 V | bcs |
+| sf | sf | 27 C | 3.3 V | 1.2 V | typical |
+| fs | fs | 27 C | 3.3 V | 1.2 V | typical |
+| ss_bcs | ss | -40 C | 3.0 V | 1.08 V | bcs |
+| ff_wcs | ff | 125 C | 3.6 V | 1.32 V | wcs |
+
+The target makes two calls of `signoff sim` with `-j 2 --samples 0`: one for function, active, powerdown, wakeup,
+logic_loss, bandgap_loop, channel_loop and comparator_offset (its nominal run, with no mismatch), and one for
+startup at ramp_time=1e-6. The trimmed, trim_search and ripple testbenches and the 1 ms ramp were not run.
+
+### Results
+
+Each cell is one run's figure, with the worst of the four channels where a testbench prints four. The untrimmed
+reference current (code 16) of the same run follows in parentheses where it helps.
+
+| Testbench and figure | Row | ss_cold_high | ff_hot_low | sf | fs | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| function, iload_ma (found code) | 0.94 to 1.06 mA | 1.0058 (24) | 1.0001 (8) | 0.9934 (15) | 0.9933 (15) | 0.9959 (8) | 1.0009 (23) |
+| active, idd_ma | 1.2 mA, typical only | failed | 1.056 | 0.969 | 0.973 | 1.057 | 0.900 |
+| powerdown, idd_ua | 1 uA | failed | 0.029 | 0.0021 | 0.0015 | 0.0013 | 0.037 |
+| powerdown, base_mv | 50 mV | failed | 0.0003 | under 0.0001 | under 0.0001 | under 0.0001 | 0.0003 |
+| powerdown, iload_ua | 1 uA | failed | 0.0009 | 0.00005 | 0.00005 | 0.00005 | 0.0009 |
+| powerdown, soa_warnings | 0 | failed | 0 | 0 | 0 | 0 | 0 |
+| wakeup, settle_us | 2 us | 1.214 | 1.543 | 1.240 | 1.128 | 1.214 | 1.252 |
+| wakeup, peak_pct | 105% | 100.67 | 101.17 | 100.63 | 100.83 | 100.57 | 101.17 |
+| wakeup, soa_warnings | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| logic_loss, idd_ua | 1 uA | 0.0004 | 0.030 | 0.0011 | 0.0019 | 0.0004 | 0.039 |
+| logic_loss, ilogic_ua | 0.1 uA | 0.00005 | 0.00001 | 0.0001 | 0.00003 | 0.00005 | 0.00002 |
+| logic_loss, base_mv | 50 mV | under 0.0001 | 0.0003 | under 0.0001 | under 0.0001 | under 0.0001 | 0.0003 |
+| logic_loss, soa_warnings | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bandgap_loop, phase_margin_deg | 50 degrees | 81.8 | failed | 68.0 | 72.3 | 60.3 | failed |
+| channel_loop, phase_margin_deg | 50 degrees | 89.4 | failed | 89.3 | 89.3 | 86.8 | failed |
+| comparator_offset, offset_mv, nominal | | -0.016 | 0.016 | 0.016 | 0.016 | 0.016 | 0.015 |
+| comparator_offset, kickback_mv, nominal | 0.9 mV | 0.28 | 0.34 | 0.32 | 0.29 | 0.26 | 0.35 |
+| untrimmed iref_ua (active or wakeup) | | 18.29 | 22.32 | 20.15 | 20.15 | 22.13 | 18.49 |
+| startup, iref_ua | 16.2 to 23.8 uA | 18.29 | 22.32 | 20.15 | 20.15 | 22.13 | 18.49 |
+| startup, release_na | 10 nA | under 0.0001 | 0.0058 | under 0.0001 | under 0.0001 | under 0.0001 | 0.0127 |
+| startup, load_peak_pct | 105% | 100.76 | 102.24 | 100.71 | 100.89 | 100.56 | 101.23 |
+| startup, soa_warnings | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| startup, hold_pct | 60%, slow only | 130.9 | 56.0 | 107.3 | 100.3 | 100.1 | 87.8 |
+
+Every figure that was produced meets its row. The function testbench ran at all six corners, with trim_done high
+and trim_error low each time, and every startup, wakeup, logic_loss and comparator_offset run passed. The
+active_current row binds only at typical, so its figures are recorded for information (1.057 mA at ss_bcs is the
+highest). The comparator_offset row judges the sigma of 30 mismatch samples, which were not run, so only the
+nominal offset and kickback are listed. The startup_hold row binds only at the slow corner, but note that
+ff_hot_low released the start-up kick with the core at 56% of its final current, against the 60% that the row
+asks for at slow. The core still came up, and the reference and load figures of that run are in range.
+
+### Failed runs
+
+Six runs gave no figure. None of them shows a block that stopped working, because the same corner passed in
+another testbench with the macro running.
+
+| Run | What the log shows |
+|---|---|
+| active, ss_cold_high | "Timestep too small" at 0.2416 us in load unit xloads.xload_pa.xq10 (npn13G2), after "The temperature limiting function received NaN" |
+| powerdown, ss_cold_high | The same step, device and message |
+| bandgap_loop, ff_hot_low | The power-up transient settled (iref 0.670 V, ready at vdd), but the operating point seeded from it failed gmin and source stepping, and the transient operating point then stopped with "timestep too small" |
+| channel_loop, ff_hot_low | The same, with the last failure in the bandgap's Q1 (xdut.xbandgap.xq1) |
+| bandgap_loop, ff_wcs | The power-up transient settled (iref 0.555 V, ready at vdd), gmin and source stepping failed with a singular matrix at xdut.xbandgap.r2a_1, and the transient operating point converged on the core's zero-current state (iref -8.2 pA, ready 0 V), which the loop measurement refuses |
+| channel_loop, ff_wcs | The same operating point, refused for the same reason |
+
+The two ss_cold_high failures happen while vdd is still 0 V and vdd_logic is ramping, before the macro is
+powered. The load units sit with their collectors at 1.5 V and no base current, which is the cold self-heating
+trap of the npn13G2 that the cold-start note above describes. The slow corner passes with the same loads, so
+the faster vdd_logic ramp of 1.32 V in 1 us only moves the time steps onto the trap. At ss_cold_high the
+function, wakeup and logic_loss testbenches run the whole macro with the same loads and pass, and logic_loss
+gives the power-down figures that the failed runs were to give (0.0004 uA from vdd, bases under 0.1 uV).
+
+The four loop failures are the operating-point solve of the loop testbenches at 125 C and the ff MOS corner,
+with either supply. The fast corner of the bandgap's own configuration fails the same way on the extracted
+layout. At both ff corners the active, wakeup and startup testbenches start the core from a supply ramp with
+iref at 18.5 and 22.3 uA, so the core starts, but its loop margins at those corners are not measured. The two
+ff_hot_low loop runs were stopped by hand after 12 and 16 CPU-minutes, once the log showed the failed operating
+point, because each AC analysis repeated the failing solve.
