@@ -11,7 +11,8 @@ block, with its trim register on the always-on 1.2 V supply.
 
 ```
                  vdd (3.0-3.6 V)
- en ---[level_shifter]---------- power-down to every block
+ en ---[level_shifter]--- en_h to the bandgap, DAC and comparator
+                              \--[core_ready]--- ready to the mirror and every channel (pgate, vdd divider)
  +---------------------------+  icore  +-----------+ imaster +----------------+--> iref (20 uA)
  | bandgap                   |-------->| trim_dac  |-------->| bias_mirror    |--> 100 uA --> bias_channel x4 --> base_lna
  | core + OTA + start-up     |  10 uA  | 5 bit     |  20 uA  | 1:1 and 1:5,   |                                   base_mixer
@@ -29,6 +30,18 @@ LSB is 1.25%. A cascoded PMOS mirror hands 20 uA to the iref pin and 100 uA to e
 one-unit npn13G2 replica to carry its 100 uA with the collector held at 1.5 V, and the source follower that
 closes this loop drives the load's base. The load is ten units of the same device at the same collector voltage,
 so it carries ten times the replica's current.
+
+## Power sequencing
+
+The mirror and the four channels wait for a core-ready gate. It compares a divider of vdd with a copy of the
+core current through rppd (the bandgap voltage scaled by a resistor ratio), so it releases once vdd is above
+about 2.7 to 2.85 V and the core is not surging, and it drops with 5% hysteresis when vdd sags. The bases
+therefore stay at vss on any supply ramp until the reference has settled, and the return from a dip is a ramp
+like any other. A wake-up from en adds about 0.25 us for the gate's delay.
+
+When vdd_logic is lost, each level shifter forces its output low, so the macro powers down and draws leakage
+only, whatever en did. The register then loses its code, so keep en low after vdd_logic returns until the stored
+code has been written back with code_load.
 
 ## Results
 
