@@ -463,3 +463,17 @@ layout. At both ff corners the active, wakeup and startup testbenches start the 
 iref at 18.5 and 22.3 uA, so the core starts, but its loop margins at those corners are not measured. The two
 ff_hot_low loop runs were stopped by hand after 12 and 16 CPU-minutes, once the log showed the failed operating
 point, because each AC analysis repeated the failing solve.
+
+Those four loop runs were made with the loop testbenches that still took the core-ready gate's output. With the
+testbenches as they are now (mirror and channels on en_h, `signoff sim benches/crossed/crossed.toml
+bandgap_loop channel_loop --corner ff_hot_low,ff_wcs`), every one converged:
+
+| Loop | ff_hot_low | ff_wcs |
+|---|---|---|
+| bandgap_loop, phase margin (unity gain) | 56.5 degrees (1.99 MHz) | 74.2 degrees (1.63 MHz) |
+| channel_loop, phase margin (unity gain) | 88.7 degrees (100 MHz) | 92.1 degrees (68 MHz) |
+
+The bandgap loop at ff, 125 C and 3.0 V meets the 50 degree row but not the plan's 65, the lowest margin seen at
+any corner, and its wake-up there settles in 1.54 us with a 101.2% peak. That case and the 56% hold point at the
+same corner are kept as findings rather than rows, because the locked corners pair the fast MOS devices with the
+high supply.
