@@ -45,47 +45,62 @@ code has been written back with code_load.
 
 ## Results
 
-The figures come from the `signoff run signoff/satbias.toml` that `.ci/run` made on a clean clone of commit
-03a6686 on this machine, on the schematics (no block is drawn yet), at the three corners of the specification:
-typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The run's last line was SIGNOFF
-OPEN, with every failing item on the pending list. The table shortens that run's
-`build/signoff/satbias/spec/table.md`. The two comparator rows come from later runs of `signoff sim
-signoff/satbias.toml comparator_offset` at each corner, after the comparator was redesigned.
+The figures come from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
+889437d with an empty HOME, at the three corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss,
+3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). Both runs ended SIGNOFF OPEN, with every failing item on the pending
+list. The macro's figures come from the schematics of its blocks, because its configuration still simulates the
+bandgap schematic (see below). The drawn core's figures come from its extracted layout. The table shortens
+`build/signoff/satbias/spec/table.md` and `build/signoff/bandgap/spec/table.md` of that run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical, load current after power-up, search and enable | 0.94 to 1.06 mA | 0.9926 mA | typical | met |
-| function, the same at every corner | 0.94 to 1.06 mA | 0.9926 mA (up to 1.0053) | typical | met |
-| load_trimmed, load current after one trim, -40 to 125 C, 3.0 and 3.6 V | 0.94 to 1.06 mA | 0.9867 mA (up to 1.0024) | typical, 125 C and 3.6 V | met |
-| reference_trimmed, iref after one trim | 19.2 to 20.8 uA | 19.77 to 20.09 uA on the schematic | | open: binds the extracted bandgap |
-| wakeup_settling, to 2% after en | 2 us | 1.195 us | slow | met |
-| wakeup_overshoot | 105% | 100.44% | fast | met |
-| powerdown_current, vdd in power-down | 1 uA | 0.034 uA | fast | met |
-| active_current, vdd when enabled | 1.2 mA | 0.921 mA | typical | met |
+| function_typical and function, load current after power-up, search and enable | 0.94 to 1.06 mA | 0.9933 mA (up to 1.0055) | typical | met |
+| load_trimmed, load current after one trim, -40 to 125 C, 3.0 and 3.6 V | 0.94 to 1.06 mA | 0.9879 mA (up to 1.0017) | typical | met |
+| reference_trimmed, iref after one trim, on the extracted layout | 19.2 to 20.8 uA | not measured | | open |
+| wakeup_settling, to 2% after en | 2 us | 1.453 us | slow | met |
+| wakeup_overshoot | 105% | 101.61% | fast | met |
+| powerdown_current, vdd in power-down | 1 uA | 0.037 uA | fast | met |
+| active_current, vdd when enabled | 1.2 mA | 0.971 mA | typical | met |
 | trim_search, code against the best code | 1 LSB | 0 LSB | every corner | met |
-| startup, untrimmed iref after a ramp of 1 us or 1 ms | 16.2 to 23.8 uA | 18.27 to 22.17 uA | slow, fast | met |
-| startup_release, kick current after start-up | 10 nA | 0.0048 nA | fast | met |
-| startup_mismatch, 10 samples at the slow corner | 16.2 to 23.8 uA | 17.00 to 20.02 uA | slow | met |
-| bandgap_stability, phase margin | 50 degrees | 67.9 degrees (unity gain 2.0 to 3.2 MHz) | fast | met |
-| channel_stability, phase margin | 50 degrees | 86.6 degrees (unity gain 99 to 112 MHz) | fast | met |
-| comparator_offset, sigma of 30 samples | 2.5 mV | 0.94 mV (typical 0.76, slow 0.70) | fast | met, from `signoff sim` |
-| comparator_kickback, largest move of inp at a strobe | 0.9 mV | 0.48 mV (typical 0.31, slow 0.18) | fast | met, from `signoff sim` |
+| startup, untrimmed iref after a ramp of 1 us or 1 ms | 16.2 to 23.8 uA | 18.28 to 22.32 uA | slow, fast | met |
+| startup_release, kick current after start-up | 10 nA | 0.0098 nA | fast | met |
+| startup_mismatch, 10 samples at the slow corner | 16.2 to 23.8 uA | 17.63 to 18.80 uA | slow | met |
+| bandgap_stability, phase margin | 50 degrees | 65.06 degrees (up to 73.0) | fast | met |
+| channel_stability, phase margin | 50 degrees | 89.02 degrees | fast | met |
+| comparator_offset, sigma of 30 samples | 2.5 mV | 1.00 mV (0.79 at best) | fast | met |
 | model_agreement | 1.5% | | | open: model not built |
 | logic_failures and logic_cases | 0 failures, 200 searches | 0 failures in 250 searches | RTL | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | RTL | met |
 | logic_setup_slack and logic_hold_slack, 5% derate | 0 ns | 797.9 ns and 0.088 ns | slow and fast libraries | met |
 | logic_routing, router violations | 0 | 0 | | met |
-| powerdown_bases, every base after en falls | 50 mV | under 0.001 mV | every corner | met |
-| powerdown_loads, every load after en falls | 1 uA | 0.0009 uA | fast | met |
-| iref_open_error, trim_error with iref open | 1 | 1 (code 0) | typical | met |
+| core_stability, drawn core alone, extracted | 50 degrees | 62.74 (typical), 64.37 (slow) | | open at fast |
+| DRC, LVS and area of the drawn core | 0 errors, match | 0, match, 26248 um2 | | met |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| powerdown_bases and powerdown_loads | 50 mV, 1 uA | 0.0003 mV, 0.0009 uA | fast | met |
+| iref_open_error, trim_error with iref open | 1 | 1 | typical | met |
+| startup_hold, core current when the kick lets go | at least 60% | 100.6% | slow, 1 ms ramp | met |
+| startup_overshoot, load peak on a supply ramp with en high | 105% | 101.71% | fast, 1 us ramp | met |
+| logic_loss_bases, logic_loss_current, logic_loss_pin | 50 mV, 1 uA, 0.1 uA | 0.0003 mV, 0.039 uA, 0.00005 uA | fast, fast, slow | met |
+| startup_soa, powerdown_soa, wakeup_soa, logic_loss_soa | 0 warnings | 0 | every corner | met |
+| comparator_kickback on iref | 0.9 mV | 0.48 mV | fast | met |
+| supply_ripple, 100 mV on vdd at 10 kHz, 1 MHz and 10 MHz | 2% | 866% | slow, 10 MHz | missed, open |
+
+The supply ripple reaches the loads through the bandgap's gate line, which follows vss instead of vdd above
+the loop's bandwidth. At 10 kHz every load moves by 0.19 to 0.20% peak to peak, but at 1 MHz and 10 MHz the
+row is missed by far. The two attempts at a vdd-referred OTA are in the design notes, and the row stays open.
 
 Under mismatch the load current spreads widely, although no row of the specification judges it there. In the 20
-mismatch samples of the trimmed bench at the slow corner, the load currents ran from 0.81 to 1.31 mA, because the
-kit draws each npn13G2 unit's emitter area with a sigma of 10%, and the one-unit replica's error passes straight
-into its channel. The pending list keeps this as an open design item.
+mismatch samples of the trimmed bench at the slow corner of an earlier run, the load currents ran from 0.81 to
+1.31 mA, because the kit draws each npn13G2 unit's emitter area with a sigma of 10%, and the one-unit replica's
+error passes straight into its channel.
 
 Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, and two of the four
-planted faults.
+planted faults (the one that moves a figure of the model, and the one in the logic). The planted circuit fault
+(the core-ready gate's supply divider tied past its switch) and the layout fault (a missed R1 strap) are caught.
 
 ## Bandgap layout
 
@@ -100,21 +115,27 @@ channels. The ports are labelled on Metal3, with ota_out and pgate as separate p
 
 ![Bandgap layout](doc/plots/bandgap_layout.png)
 
-`signoff run signoff/bandgap.toml` gave these figures for the cell:
+The `signoff run signoff/bandgap.toml` of the clean-clone run named above gave these figures for the cell:
 
 | Check | Limit | Figure |
 |---|---|---|
 | DRC, kit deck | 0 errors | 0 |
 | LVS against `circuits/bandgap.sp` | match | match |
 | Area | | 211.82 x 123.92 um (26248 um2) |
-| core_stability, typical, extracted | 50 degrees | 62.89 degrees (unity gain 2.67 MHz) |
-| core_stability, slow, extracted | 50 degrees | 65.25 degrees (unity gain 3.22 MHz) |
+| core_stability, typical, extracted | 50 degrees | 62.74 degrees (unity gain 2.68 MHz) |
+| core_stability, slow, extracted | 50 degrees | 64.37 degrees (unity gain 3.31 MHz) |
 | core_stability, fast, extracted | 50 degrees | no value, the operating point does not converge |
 | fault_layout, short R1 strap | caught by LVS | caught |
 
-On the schematic the same testbench (`core_loop`) gives 71.96, 75.0 and 66.79 degrees at typical, slow and fast,
-and the macro's `bandgap_loop` gives 66.46 degrees at fast, so the core alone agrees with the macro within
-0.4 degrees. The wiring costs about 9 degrees at typical and 10 at slow.
+With an earlier version of the same testbench, which solved its operating point directly, the schematic gave
+71.96, 75.0 and 66.79 degrees at typical, slow and fast, and the macro's `bandgap_loop` gave 66.46 degrees at
+fast, so the core alone agreed with the macro within 0.4 degrees, and the wiring cost about 9 to 10 degrees.
+
+The macro's configuration does not simulate the drawn core yet. A trial run with it did give the trimmed
+reference on the extracted core at typical (19.75 to 19.94 uA), but the start-up testbench measures the kick and
+branch currents by device name, which the extracted netlist renumbers, and the macro's loop benches find no
+operating point through the extracted core at the fast corner, which is also why core_stability has no figure
+there. The trimmed reference row therefore stays open.
 
 ## Pins
 
@@ -164,16 +185,32 @@ is on the pending list in `signoff/pending`.
 | `make test` | runs the unit tests of the project's measurement code, then `signoff run` on each configuration in `signoff/` |
 | `make gmid` | sweeps the four MOS devices and writes the gm/ID tables to `build/gmid/` |
 | `make layout` | draws the bandgap cell from the kit's PCells into `build/gds/bandgap.gds` |
-| `make plots` | redraws the datasheet plots from the last `signoff run` |
+| `make plots` | redraws the datasheet plots from the last `signoff run`, and the layout plot |
+| `make startup-mismatch` | runs the slow start-up on the 1 ms ramp with 50 mismatch samples (outside CI) |
+| `make crossed` | runs each block's shortest testbench at six crossed corners (outside CI), see the design notes |
 
-`make test` is the test command, and `.ci/run` installs what it needs (pytest from PyPI) and calls it. On this
-machine (8 cores) `.ci/run` on a clean clone with an empty HOME took 1788 s for commit 03a6686, 1569 s for
-commit 82b35a0 and 1640 s for commit 041bce3, which changed documents and a testbench fixture and gave the same
-table. The sign-off run takes nearly all of it. In those runs most of it went to three testbenches: the comparator
-offset (90 runs of about 45 s), the trimmed bench (23 runs of 2.5 to 4 minutes, each with seven ngspice
-simulations) and the start-up (26 runs). The offset testbench now takes about 11 CPU-seconds a run instead of up
-to 152, and the trimmed bench about 240 instead of 312 (both at typical, with `signoff sim`), so the trimmed
-bench, at about 90 CPU-minutes in all, is now the longest.
+`make test` is the test command, and `.ci/run` installs what it needs (pytest and matplotlib from PyPI) and
+calls it. On this machine (8 cores) `.ci/run` on a clean clone of commit 889437d with an empty HOME took 2092 s of
+wall time and 194 CPU-minutes of user time (with 1.4 minutes of system time), as printed at its end. Other
+simulations shared the machine during part of that run. This misses the aim of 100 CPU-minutes and 20 minutes of
+wall time, so a machine with two cores would need about 100 minutes. The time of each testbench below is the
+span of its run folders' files added up over its runs, in the same run, so it counts waiting for a core as well.
+
+| Testbench | Runs | Time per run | Total |
+|---|---|---|---|
+| trimmed | 23 (3 corners, 20 slow samples) | 311 s | 119 min |
+| startup | 26 (2 ramps at 3 corners, 2 ramps x 10 slow samples) | 68 s | 30 min |
+| trim_search | 3 | 547 s | 27 min |
+| function | 3 | 445 s | 22 min |
+| comparator_offset | 90 (30 samples at 3 corners) | 11 s | 16 min |
+| ripple | 9 (3 frequencies at 3 corners) | 41 s | 6 min |
+| wakeup | 3 | 122 s | 6 min |
+| function_iref_open | 1 | 259 s | 4 min |
+| logic_flow | 1 | 235 s | 4 min |
+| bandgap_loop, channel_loop, logic_loss, powerdown, active | 13 | 32 to 56 s | 10 min |
+
+The co-simulated searches (trimmed, trim_search, function) take most of it, because the latch regenerates in a
+few hundred time steps at every strobe. The drawn core's configuration took about 2 minutes in the same run.
 
 | Folder | Contents |
 |---|---|
