@@ -90,7 +90,7 @@ The project's own rows, from the same run:
 | supply_ripple, 100 mV on vdd at 10 kHz, 1 MHz and 10 MHz | 2% | 866% | slow, 10 MHz | missed, open |
 
 The supply ripple reaches the loads through the bandgap's gate line, which follows vss instead of vdd above
-the loop's bandwidth. At 10 kHz every load moves by 0.19 to 0.20% peak to peak, but at 1 MHz and 10 MHz the
+the loop's bandwidth. At 10 kHz every load moves by 0.19 to 0.21% peak to peak, but at 1 MHz (21 to 23%) and 10 MHz the
 row is missed by far. The two attempts at a vdd-referred OTA are in the design notes, and the row stays open.
 
 Under mismatch the load current spreads widely, although no row of the specification judges it there. In the 20

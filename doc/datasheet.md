@@ -51,14 +51,14 @@ taken at -40, 27 and 125 C and at 3.0 and 3.6 V within each corner's process.
 | Start-up kick after start-up | every corner, 1 us and 1 ms ramps | | 0.0098 | at most 10 | nA |
 | Core current when the kick lets go | slow, 1 us and 1 ms ramps | 100.6 | 102.8 | at least 60 | % |
 | Safe-area warnings of ngspice | start-up, power-down, wake-up, vdd_logic loss | | 0 | 0 | |
-| Load current ripple, 100 mV p-p on vdd | 10 kHz, every corner | 0.19 | 0.20 | at most 2 | % p-p |
+| Load current ripple, 100 mV p-p on vdd | 10 kHz, every corner | 0.19 | 0.21 | at most 2 | % p-p |
 | Load current ripple, 100 mV p-p on vdd | 1 MHz and 10 MHz | | 866 | at most 2 | % p-p |
 | Drawn core area | bandgap, core, OTA and start-up | | 26248 | | um2 |
 
 The last ripple row is missed, and the project keeps it open. The bandgap's gate line follows vss rather than
 vdd above the loop's bandwidth, so ripple on vdd at 1 MHz and above reaches every PMOS current source. Note that
 until the OTA is changed, the load currents follow whatever ripple above about 10 kHz reaches the macro's vdd
-pin (about 21% peak to peak for 100 mV at 1 MHz at typical).
+pin (21 to 23% peak to peak for 100 mV at 1 MHz, 72 to 866% at 10 MHz).
 
 Under mismatch at the slow corner, which no row judges for the loads, the trimmed load currents of 20 samples
 ran from 0.78 to 1.48 mA in the same run, because the kit gives each npn13G2 unit an emitter-area sigma of 10%
