@@ -375,6 +375,15 @@ clock edges after code_load fell, because code_in was sampled directly while cod
 a code changed right after code_load was taken instead of the held one. code_in now passes the same two stages as
 code_load, and the register loads once on the synchronised rising edge.
 
+**CI at 194 CPU-minutes.** The clean-clone `.ci/run` of commit 889437d used 194 CPU-minutes and 2092 s on 8 cores,
+against an aim of 100 CPU-minutes and 20 minutes, with the same corners, samples and rows as before. The offset
+bench became 10 times cheaper, and the trimmed bench's search, the 1 ms start-up ramp and the 10 kHz ripple run
+take larger steps or a looser tolerance where the figure allows it. The co-simulated searches still take most of
+the time (trimmed, trim_search and function, about 170 of the 240 minutes of run-folder time), because the
+latch regenerates in a few hundred time steps at every strobe and the loose tolerance saved little. The next step
+is to make the search itself cheaper, for example with fewer time points at each strobe, and to time each
+testbench by CPU rather than by its run folders.
+
 ## Crossed corners
 
 The sign-off corners pair the slow MOS devices with the low supply, the cold end and the worst-case passives and
