@@ -34,7 +34,7 @@ xrbias ctop vss vss rppd w=0.5u l=36.25u b=7              ; 150 kohm, 1.5 V at 1
 
 * Hold the cascode gate against X at wake-up, because a gate lifted through its overlap lets the replica
 * collector follow X above 1.6 V while the replica is still off.
-xccg cgate vss cap_cmim w=18u l=18u                       ; 0.5 pF, ten times the cascode's gate-source
+xccg cgate vss cap_cmim w=18u l=18u                       ; 0.5 pF, several times the cascode's gate capacitance
 
 * drive the bases
 xmfol vdd xg source vss sg13_hv_nmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u  ; gm/ID 4.7 at L 2u, 4.5 uA/um

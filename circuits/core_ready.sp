@@ -2,7 +2,7 @@
 .subckt core_ready vdd vss en en_b pgate ready ready_b
 
 * divide the supply while enabled
-* The tap is 0.357 of vdd, and 0.377 once ready, so ready rises near 2.8 V and falls near 2.65 V.
+* The tap is 0.357 of vdd, and 0.377 once ready, so ready rises at about 2.7 to 2.85 V and falls 5% lower.
 xdivider_sw divider_top en_b vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch
 xdivider_hyst divider_top divider_mid vss rppd w=0.5u l=40u $ 21 kohm
 xhyst_sw divider_mid ready_b divider_top vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts the hysteresis strip once ready
