@@ -217,12 +217,12 @@ few hundred time steps at every strobe. The drawn core's configuration took abou
 | circuits/ | one SPICE subcircuit a block, and `satbias_analog.sp`, the analog top level that the testbenches include |
 | rtl/, tb/ | the trim logic in SystemVerilog, its self-checking testbench, reset test and pin wrapper for co-simulation |
 | flow/ | the trim logic's configuration and constraints for the stock OpenROAD flow, and its timing script |
-| benches/ | ngspice testbenches, one for each row of the specification |
+| benches/ | ngspice testbenches, one for each row, and the crossed-corner configuration in benches/crossed/ |
 | layout/ | the script that draws the bandgap cell and plots it |
 | tools/ | gm/ID sweeps, the trimmed command bench, the measurements that the benches leave to Python, and the plots |
-| signoff/ | the sign-off configuration, the specification's limits (a locked copy) and the pending list |
+| signoff/ | the sign-off configurations (the macro, of kind models, and the drawn bandgap, of kind analog), the specification's limits (locked copies) and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
-| tests/ | unit tests of the measurement code |
+| tests/ | unit tests of the measurement code, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 The datasheet is `doc/datasheet.md`. The design review is `doc/design_review.rst`, and `doc/design_notes.md`
 keeps every design failure met on the way.
