@@ -192,7 +192,8 @@ is on the pending list in `signoff/pending`.
 `make test` is the test command, and `.ci/run` installs what it needs (pytest and matplotlib from PyPI) and
 calls it. On this machine (8 cores) `.ci/run` on a clean clone of commit 889437d with an empty HOME took 2092 s of
 wall time and 194 CPU-minutes of user time (with 1.4 minutes of system time), as printed at its end. Other
-simulations shared the machine during part of that run. This misses the aim of 100 CPU-minutes and 20 minutes of
+simulations shared the machine during part of that run. A second clean-clone run, of commit cdeb110 (the same
+circuits and testbenches, with a longer pending list), took 1825 s and 176 CPU-minutes and gave the same table. This misses the aim of 100 CPU-minutes and 20 minutes of
 wall time, so a machine with two cores would need about 100 minutes. The time of each testbench below is the
 span of its run folders' files added up over its runs, in the same run, so it counts waiting for a core as well.
 

@@ -189,10 +189,14 @@ comparator through an NMOS mirror of a stack of one npn13G2 diode and one NMOS d
 about 2 V of supply, so the kick holds until the supply can carry the core. On the 1 ms ramp at the slow corner
 the startup bench now prints a hold point of 100.6%.
 
-**Start-up under mismatch on the 1 ms ramp.** The command of `make startup-mismatch` (the startup bench at the
-slow corner on the 1 ms ramp, 50 mismatch samples), run on one core, was stopped after 13 of its 50 samples. Every
-one of the 13 ended with the core on: iref from 17.55 to 19.42 uA, a hold point of 100.5 to 101.2% and a release
-current under 0.003 pA. The other 37 samples and a run with `vntol=1e-5` were not made.
+**Start-up under mismatch on the 1 ms ramp.** `make startup-mismatch` (the startup bench at the slow corner on the
+1 ms ramp, 50 mismatch samples, with the core-ready gate and the step of ramp/1000) was run once. 47 samples
+ended with the core on: iref from 16.92 to 19.47 uA, a hold point of 100.1 to 101.5%, and a load peak of at most
+100.9%. Samples 12, 16 and 20 stopped with "timestep too small" in a load npn13G2 at 0.22 to 0.40 ms, while vdd
+was still between 0.66 and 1.19 V and before the core-ready gate had released the channels. That is the cold
+self-heating trap of the loads, so whether those three cores start is not known. A run with `vntol=1e-5` was
+not made. An earlier run on one core, with the step of ramp/5000 and before the gate, was stopped after 13
+samples, all of which started.
 
 **Wake-up peak of 107% with a late release.** A detector made of the Q2 copies against half the core current let
 the kick go only near 90% of the final current. The 2 uA kick into branch A moves the loop's balance above the
