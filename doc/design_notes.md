@@ -327,6 +327,11 @@ bridge drove unknown as half of vdd_logic into the kit buffers. Unknown is now d
 **`>` in a control line.** ngspice took `let x = a > 0.5` as an output redirect and wrote a file named 0.5.
 Comparisons in control lines use `gt`.
 
+**Empty netlist from a `shell` line.** The loop benches first wrote their re-read deck with `shell sed ... > file`,
+and the file came out empty, because ngspice takes `>` in a control line as its own redirect and expands `$`.
+Each `shell` command is now one single-quoted string, and `.end` is removed with `grep -v -x -F .end` rather than
+a pattern with `$`.
+
 **Cold start at -40 C.** Every testbench that ramps its supplies from zero failed at the slow corner in the
 initial operating point, with "timestep too small" in the bandgap's npn13G2, because HBT self-heating at zero
 current does not converge when cold. These testbenches now start the transient from zero with `uic`, which is the
