@@ -17,7 +17,9 @@ vtrim_source vtrim_pin 0 0.6
 xtester iref vtrim vtrim_pin 0 tester
 xloads base_lna base_mixer base_lo base_pa 0 four_loads
 
-.tran 10n 30u 0 100n uic
+* Cap the step at 50 ns, because with larger steps a cold load npn13G2 stalls while vdd_logic
+* ramps alone (slow process at 3.6 V)
+.tran 10n 30u 0 50n uic
 .save v(iref) i(vsupply)
 
 .control

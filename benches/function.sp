@@ -11,14 +11,16 @@ vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})
 vsupply vdd 0 pwl(0 0 2u 0 5u {vdd})
 
 * Pin sources with 1 ns edges
-vclk clk_source 0 pulse(0 {vdd_logic} 1u 1n 1n 499n 1u)
+vclk clk_source 0 pulse(0 {vdd_logic} 10u 1n 1n 499n 1u)
+vclk_on clk_on 0 pwl(0 0 9u 0 9.001u {vdd_logic} 39.7u {vdd_logic} 39.701u 0)
 vrst rst_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})
 ven en_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})
 vstart start_source 0 pwl(0 0 12u 0 12.001u {vdd_logic} 14u {vdd_logic} 14.001u 0)
 vlow low 0 0
 
 * Pin drivers on vdd_logic
-xbuf_clk trim_clk clk_source vdd_logic 0 sg13g2_buf_1
+* Stop the tester clock once the search is over, because each edge costs the run about 40 time steps
+xgate_clk trim_clk clk_source clk_on vdd_logic 0 sg13g2_and2_1
 xbuf_rst rst_n rst_source vdd_logic 0 sg13g2_buf_1
 xbuf_en en en_source vdd_logic 0 sg13g2_buf_1
 xbuf_start trim_start start_source vdd_logic 0 sg13g2_buf_1
@@ -33,7 +35,7 @@ vtrim_source vtrim_pin 0 0.6
 xtester iref vtrim vtrim_pin 0 tester r={tester_r} c={tester_c}
 xloads base_lna base_mixer base_lo base_pa 0 four_loads
 
-.tran 10n 46u uic
+.tran 10n 46u 0 100n uic
 .save v(iref) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_done) v(trim_error) v(search)
 + i(vsupply) i(v.xloads.vc_lna) i(v.xloads.vc_mixer) i(v.xloads.vc_lo) i(v.xloads.vc_pa)
 

@@ -495,3 +495,19 @@ The bandgap loop at ff, 125 C and 3.0 V meets the 50 degree row but not the plan
 any corner, and its wake-up there settles in 1.54 us with a 101.2% peak. That case and the 56% hold point at the
 same corner are kept as findings rather than rows, because the locked corners pair the fast MOS devices with the
 high supply.
+
+### Mended: the cold start at the highest supplies
+
+The active and powerdown testbenches took steps of up to 100 and 200 ns, and in the same crossed run the function
+and logic_loss testbenches, which passed there, stepped at most 10 and 200 ns, so the stall depends on the step
+history rather than the step size alone. With the step of both testbenches capped at 50 ns, `signoff sim
+benches/crossed/crossed.toml active powerdown function --corner ss_cold_high` ran through, with the function
+testbench at its present 100 ns cap (1.0058 mA at code 24, as before). Active and powerdown gave 0.897 mA of active supply
+current, 0.0013 uA in power-down, bases at 0.00002 mV and no SOA warning. The case is kept as two project rows
+of `signoff/satbias.toml` at the slow corner with `at = { vdd = 3.6, vdd_logic = 1.32 }`, which is the same
+crossing: powerdown_bases_cold_high (50 mV) and active_current_cold_high (1.2 mA). Their first run (`signoff sim
+signoff/satbias.toml active powerdown --corner slow`) gave the same figures.
+
+The 56% hold point at ff_hot_low is not a miss, because the hold row asks for 60% only at ss and -40 C, where the
+OTA's input difference is smallest, and the core started with every figure of that corner in range. It stays in
+this note as a finding, with the 56.5 degree loop margin at the same corner.
