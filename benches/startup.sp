@@ -21,24 +21,43 @@ xloads base_lna base_mixer base_lo base_pa 0 four_loads
 .tran 10n {ramp_time + 30u} 0 {ramp_time / 1000 + 20n} uic
 
 .control
-save v(iref) @n.xdut.xopen.xbandgap.xmkicka.nsg13_hv_pmos[ids] @n.xdut.xopen.xbandgap.xmkickt.nsg13_hv_pmos[ids]
-+ @n.xdut.xopen.xbandgap.xmpa.nsg13_hv_pmos[ids] @n.xdut.xopen.xbandgap.xmpb.nsg13_hv_pmos[ids]
+* Find the kick and branch devices by the nets that their channels join
+* Extraction renumbers the bandgap's devices and splits their fingers, so the probes come from the run's own netlist.
+set kick_probes = ( `python3 $ROOT/tools/measure.py devices cells.spice --cell bandgap --instance xdut.xopen.xbandgap --gate sg --channel vdd a --channel vdd tail` )
+set branch_a_probes = ( `python3 $ROOT/tools/measure.py devices cells.spice --cell bandgap --instance xdut.xopen.xbandgap --gate pgate --channel vdd a` )
+set branch_b_probes = ( `python3 $ROOT/tools/measure.py devices cells.spice --cell bandgap --instance xdut.xopen.xbandgap --gate pgate --channel vdd b` )
+if $#kick_probes eq 0 or $#branch_a_probes eq 0 or $#branch_b_probes eq 0
+  echo Error: the bandgap netlist gave no kick or branch device
+end
+save v(iref) $kick_probes $branch_a_probes $branch_b_probes
 + i(v.xloads.vc_lna) i(v.xloads.vc_mixer) i(v.xloads.vc_lo) i(v.xloads.vc_pa)
 run
+
+* Sum the fingers of each device group
+let kick = 0 * time
+foreach probe $kick_probes
+  let kick = kick + abs($probe)
+end
+let branch_a = 0 * time
+foreach probe $branch_a_probes
+  let branch_a = branch_a + abs($probe)
+end
+let branch_b = 0 * time
+foreach probe $branch_b_probes
+  let branch_b = branch_b + abs($probe)
+end
+
 * Settled window at the end of the run
 let window_end = time[length(time) - 1]
 let window_start = window_end - 2u
 meas tran iref_v avg v(iref) from=$&window_start to=$&window_end
 let iref_ua = iref_v / 30k * 1e6
 print iref_ua
-let kick = abs(@n.xdut.xopen.xbandgap.xmkicka.nsg13_hv_pmos[ids]) + abs(@n.xdut.xopen.xbandgap.xmkickt.nsg13_hv_pmos[ids])
 meas tran kick_end avg kick from=$&window_start to=$&window_end
 let release_na = kick_end * 1e9
 print release_na
 
 * Branch currents when the kick falls to a tenth of its peak
-let branch_a = abs(@n.xdut.xopen.xbandgap.xmpa.nsg13_hv_pmos[ids])
-let branch_b = abs(@n.xdut.xopen.xbandgap.xmpb.nsg13_hv_pmos[ids])
 meas tran kick_peak max kick
 let kick_floor = kick_peak / 10
 meas tran release_time when kick=$&kick_floor fall=last

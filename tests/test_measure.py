@@ -221,3 +221,48 @@ def test_soa_refuses_unfinished_or_garbled_logs():
         measure.soa_warnings(deck, "")
     with pytest.raises(measure.MeasureError):
         measure.soa_warnings(deck, log + "Vbc of q.xdut.xq1 has exceeded its maximum\n")
+
+
+# Devices of a cell by the nets they join
+
+NETLIST = """* two cells
+.subckt other vdd a sg
+xkick a sg vdd vdd sg13_hv_pmos w=1u l=1u
+.ends other
+.subckt bandgap vdd vss en pgate
+X3 a pgate vdd vdd sg13_hv_pmos ad=2.38p pd=14.68u as=2.38p ps=14.68u w=7u l=2u
+X9 vdd pgate a vdd sg13_hv_pmos ad=2.38p pd=14.68u as=2.38p ps=14.68u w=7u l=2u $ drain and source swapped
+X12 b pgate vdd vdd sg13_hv_pmos w=7u l=2u
+X15 tail sg vdd vdd sg13_hv_pmos w=0.45u l=5u
+X16 a sg
++ vdd vdd sg13_hv_pmos w=0.45u l=20u
+* X17 a sg vdd vdd sg13_hv_pmos w=0.45u l=20u
+X20 a en vdd vdd sg13_hv_pmos w=1u l=0.5u
+X21 a a vss vss npn13g2 nx=1
+X22 a sg vss rppd l=16.865u w=1u b=0
+.ends bandgap
+"""
+
+
+def test_devices_found_by_nets_in_either_orientation():
+    found = measure.current_vectors(NETLIST, "bandgap", "xdut.xopen.xbandgap", "pgate", [("vdd", "a")])
+    assert found == ["@n.xdut.xopen.xbandgap.x3.nsg13_hv_pmos[ids]", "@n.xdut.xopen.xbandgap.x9.nsg13_hv_pmos[ids]"]
+    both = measure.channel_devices(NETLIST, "bandgap", "sg", [("vdd", "a"), ("tail", "vdd")])
+    assert both == [("x15", "sg13_hv_pmos"), ("x16", "sg13_hv_pmos")]
+
+
+def test_devices_keep_to_their_cell_and_gate():
+    found = measure.channel_devices(NETLIST, "bandgap", "pgate", [("vdd", "b")])
+    assert found == [("x12", "sg13_hv_pmos")]
+    assert measure.channel_devices(NETLIST, "other", "sg", [("a", "vdd")]) == [("xkick", "sg13_hv_pmos")]
+
+
+def test_devices_refuse_missing_cell_device_or_repeated_name():
+    with pytest.raises(measure.MeasureError):
+        measure.channel_devices(NETLIST, "trim_dac", "pgate", [("vdd", "a")])
+    with pytest.raises(measure.MeasureError):
+        measure.channel_devices(NETLIST, "bandgap", "pgate", [("vdd", "tail")])
+    with pytest.raises(measure.MeasureError):
+        measure.channel_devices(NETLIST.replace("X12 b", "X3 b"), "bandgap", "pgate", [("vdd", "a"), ("vdd", "b")])
+    with pytest.raises(measure.MeasureError):
+        measure.channel_devices("* empty\n.subckt bandgap vdd\n", "bandgap", "pgate", [("vdd", "a")])

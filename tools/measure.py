@@ -174,13 +174,58 @@ def soa_warnings(deck_text, log_text):
     return counted, unset
 
 
+# Devices of a cell by the nets they join
+
+def subcircuit_lines(text, cell):
+    """Element lines of one subcircuit, continuations joined and comments dropped."""
+    joined = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\.ends\b", joined)
+    if not body:
+        raise MeasureError(f"the netlist holds no subcircuit {cell}")
+    lines = [re.sub(r"\s\$.*", "", line).split() for line in body[1].splitlines()]
+    return [words for words in lines if words and words[0][0] not in "*."]
+
+
+def channel_devices(text, cell, gate, channels):
+    """(name, model) of every MOS device of a cell with its gate on gate and its channel between one of the net pairs.
+
+    Extraction renumbers a drawn cell's devices, splits them into fingers and may swap drain and source,
+    so only the nets are compared.
+    """
+    wanted = {frozenset(pair) for pair in channels}
+    found = []
+    for words in subcircuit_lines(text, cell):
+        if not words[0].lower().startswith("x") or len(words) < 6 or "=" in "".join(words[1:6]):
+            continue
+        drain, device_gate, source = (word.lower() for word in words[1:4])
+        if words[5].lower().startswith(("sg13_hv_", "sg13_lv_")) and device_gate == gate.lower() \
+                and frozenset((drain, source)) in wanted:
+            found.append((words[0].lower(), words[5].lower()))
+    if not found:
+        pairs = ", ".join("-".join(pair) for pair in channels)
+        raise MeasureError(f"no MOS device of {cell} has its gate on {gate} and its channel between {pairs}")
+    names = [name for name, _ in found]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{cell} names a device twice")
+    return found
+
+
+def current_vectors(text, cell, instance, gate, channels):
+    """The ngspice vectors of the drain currents of those devices, as placed at instance."""
+    return [f"@n.{instance.lower()}.{name}.n{model}[ids]" for name, model in channel_devices(text, cell, gate, channels)]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["best-code", "wakeup", "loop", "soa"])
+    parser.add_argument("what", choices=["best-code", "wakeup", "loop", "soa", "devices"])
     parser.add_argument("path")
     parser.add_argument("--log", help="run log whose iref_ua shows that the bandgap conducts")
     parser.add_argument("--min-iref", type=float, default=10, help="least iref_ua of a conducting bandgap")
     parser.add_argument("--deck", help="the run's deck, for soa")
+    parser.add_argument("--cell", help="subcircuit whose devices are wanted, for devices")
+    parser.add_argument("--instance", help="hierarchical name of that subcircuit in the deck, for devices")
+    parser.add_argument("--gate", help="gate net of the devices, for devices")
+    parser.add_argument("--channel", nargs=2, action="append", metavar="NET", help="two nets that a device's channel joins, for devices")
     args = parser.parse_args()
     try:
         if args.log:
@@ -195,6 +240,11 @@ def main():
             for settle, peak in wakeup(args.path):
                 print(f"settle_us = {settle * 1e6:.4f}")
                 print(f"peak_pct = {peak * 100:.3f}")
+        elif args.what == "devices":
+            if not (args.cell and args.instance and args.gate and args.channel):
+                raise MeasureError("devices needs --cell, --instance, --gate and --channel")
+            text = Path(args.path).read_text()
+            print(" ".join(current_vectors(text, args.cell, args.instance, args.gate, args.channel)))
         elif args.what == "soa":
             if not args.deck:
                 raise MeasureError("soa needs --deck")
