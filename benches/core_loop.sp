@@ -6,10 +6,6 @@
 .param vdd=3.3 vdd_logic=1.2
 .option trtol=1
 
-* Give every node a path to ground, because the extracted resistor bodies are joined to the rest by capacitance
-* only and leave the operating point without a pivot.
-.option rshunt=1e9
-
 vlogic vdd_logic 0 dc {vdd_logic} pwl(0 0 1u {vdd_logic})
 vsupply vdd 0 dc {vdd} pwl(0 0 1u 0 3u {vdd})
 xbuf_en en vdd_logic vdd_logic 0 sg13g2_buf_1
@@ -57,14 +53,19 @@ cwire loop_b 0 60f
 
 .control
 * Settle from power-up, then solve the operating point from that state
-* A DC solve from scratch fails in the HBT self-heating, so the settled node voltages of a
-* power-up transient seed it as nodesets.
+* A DC solve from scratch fails in the HBT self-heating, so the settled node voltages of a power-up
+* transient seed Newton as nodesets. At 125 C the kit's npn13G2 fails Newton's first steps whatever the start,
+* so the same voltages are also initial conditions of ngspice's transient operating point, with the supplies
+* held at their DC values. Source stepping stays on between the two, because a transient operating point
+* straight after a failed Newton solve stops with timestep too small.
 tran 10n 15u 0 100n uic
 wrnodev settled.ic
-shell 'sed -e "/^\.control/,/^\.endc/d" run.sp | grep -v -x -F .end > loop_op.sp'
+shell 'sed -e "/^\.control/,/^\.endc/d" -e "/^vsupply /s/ pwl(.*//" -e "/^vlogic /s/ pwl(.*//" run.sp | grep -v -x -F .end > loop_op.sp'
 shell 'sed -e "s/^\.ic /.nodeset /" settled.ic >> loop_op.sp'
+shell 'cat settled.ic >> loop_op.sp'
 shell 'echo .end >> loop_op.sp'
 source loop_op.sp
+optran 1 0 1 100n 10u 0
 op
 let iref_ua = abs(i(vmaster)) * 1e6
 print iref_ua
