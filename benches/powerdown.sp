@@ -5,6 +5,9 @@
 .param vdd=3.3 vdd_logic=1.2
 .option warn=1
 .option method=gear reltol=1e-4
+* Hold the truncation error tight, because with the extracted bandgap the slow corner stopped with timestep
+* too small in a load npn13G2 at 1.68 us, on the supply ramp from zero.
+.option trtol=1
 
 * Enabled at 2 us, power-down at 20 us
 vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})
