@@ -29,8 +29,8 @@ xloads base_lna base_mixer base_lo base_pa 0 four_loads
 * A DC solve of the whole macro from scratch fails in the HBT self-heating, so the settled node voltages of a power-up
 * transient seed Newton as nodesets. At 125 C the kit's npn13G2 fails Newton's first steps whatever the start,
 * so the same voltages are also initial conditions of ngspice's transient operating point, with the supplies
-* held at their DC values. Source stepping stays on between the two, because a transient operating point
-* straight after a failed Newton solve stops with timestep too small.
+* held at their DC values. gmin and source stepping stay on before it, because gmin stepping still converges on
+* the schematic, and a transient operating point straight after a failed Newton solve stops with timestep too small.
 tran 10n 15u 0 100n uic
 wrnodev settled.ic
 shell 'sed -e "/^\.control/,/^\.endc/d" -e "/^vsupply /s/ pwl(.*//" -e "/^vlogic /s/ pwl(.*//" run.sp | grep -v -x -F .end > loop_op.sp'
@@ -38,7 +38,7 @@ shell 'sed -e "s/^\.ic /.nodeset /" settled.ic >> loop_op.sp'
 shell 'cat settled.ic >> loop_op.sp'
 shell 'echo .end >> loop_op.sp'
 source loop_op.sp
-optran 1 0 1 100n 10u 0
+optran 1 1 1 100n 10u 0
 op
 let iref_ua = v(iref) / 30k * 1e6
 print iref_ua
