@@ -26,7 +26,10 @@ xloads base_lna base_mixer base_lo base_pa 0 four_loads
 set kick_probes = ( `python3 $ROOT/tools/measure.py devices cells.spice --cell bandgap --instance xdut.xopen.xbandgap --gate sg --channel vdd a --channel vdd tail` )
 set branch_a_probes = ( `python3 $ROOT/tools/measure.py devices cells.spice --cell bandgap --instance xdut.xopen.xbandgap --gate pgate --channel vdd a` )
 set branch_b_probes = ( `python3 $ROOT/tools/measure.py devices cells.spice --cell bandgap --instance xdut.xopen.xbandgap --gate pgate --channel vdd b` )
-if $#kick_probes eq 0 or $#branch_a_probes eq 0 or $#branch_b_probes eq 0
+strcmp no_kick "$kick_probes[0]" ""
+strcmp no_branch_a "$branch_a_probes[0]" ""
+strcmp no_branch_b "$branch_b_probes[0]" ""
+if $no_kick eq 0 or $no_branch_a eq 0 or $no_branch_b eq 0
   echo Error: the bandgap netlist gave no kick or branch device
 end
 save v(iref) $kick_probes $branch_a_probes $branch_b_probes
