@@ -136,11 +136,17 @@ output is high.
 any fall time from 0.2 to 1 us, with or without the new devices. `trtol=1`, as in the start-up bench, passes.
 
 **Start-up bench on the extracted core.** With the drawn bandgap given to every bench of the macro, the start-up
-bench lost every figure, because it measures the kick and branch currents by device name and the extracted
-netlist renumbers the devices, and bandgap_loop at the fast corner found no operating point. The trimmed bench
-did run on the extracted core at typical (reference 19.75 to 19.94 uA, loads 0.988 to 0.993 mA, `signoff sim
-... trimmed --corner typical`). The macro's configuration therefore still simulates the bandgap schematic, and
-the trimmed reference row stays open.
+bench lost every figure, because it read the kick and branch currents by device name, and the extracted netlist
+renumbers the devices and splits each into its fingers (xmpa becomes two devices of 7 um). The bench now asks
+`tools/measure.py devices` for every MOS device of the bandgap with its gate on sg and its channel from vdd to a
+or tail (the kick), or with its gate on pgate and its channel from vdd to a or to b (the two branches), and adds
+up the fingers of each group. Net names survive extraction, so the same deck reads the schematic and the drawn
+core. On the schematic it printed the same figures as the old bench, to every printed digit, at the three corners
+and both ramps (`signoff sim signoff/satbias.toml startup --schematic --samples 0` at commit aff7463, against the
+old deck at 1fa8bc3). On the extracted core the kick lets go later on the 1 us ramp (1.54 against 1.38 us at
+typical), once the core current has passed its final value, so the hold point reads 157.9, 161.4 and 117.3% at
+typical, slow and fast, against 101.4, 102.8 and 75.5% on the schematic. On the 1 ms ramp the two agree within 1.4
+points (101.2, 100.6 and 72.9% extracted).
 
 ## Open findings
 
@@ -150,6 +156,24 @@ within 19.66 to 20.42 uA. The kit's mismatch section draws each npn13G2 unit's a
 one-unit replica alone gives about 10% of load-current sigma in its channel, and the ten load units add about 3%.
 No row of the specification judges the loads under mismatch. A replica of several units at the load's current
 density, or a trimmed ratio for each channel, would be needed, and both change the plan.
+
+**Drawn core not settling at ff, -40 C and 3.0 V.** On the extracted core the trimmed bench gave no figure at
+the fast corner (`signoff sim signoff/satbias.toml trimmed --corner slow,fast --samples 0` at commit c594321),
+because at its first point (-40 C, 3.0 V, code 8) iref never settled. The core and its start-up
+kick cycle at about 1 MHz, with a and b swinging between 0.1 and 0.9 V and the kick turning on again in every
+cycle, also with a largest step of 10 ns. The same point deck run by hand with the schematic bandgap settles by
+3.8 us. On the extracted core the same point at 3.6 V settles (19.937 uA), and so do the points at 27 and 125 C,
+run by hand from that deck (20.062 to 20.097 uA). The
+small-signal loop keeps 55.89 degrees there (66.66 on the schematic, `signoff sim signoff/bandgap.toml core_loop
+--corner fast --at temp=-40 --at vdd=3.0`), so the cycle is a large-signal one between the loop and the release
+detector, and the late release on the 1 us start-up ramp points the same way. The part of the layout that causes
+it was not traced. The corner is not one of the sign-off corners, but the trimmed bench reaches it with its
+temperature sweep, so the reference and load rows stay open at fast.
+
+**Wake-up settling on the extracted core.** With the drawn bandgap the wakeup bench settled in 1.343, 1.959 and
+1.298 us at typical, slow and fast, with peaks of 100.88, 100.49 and 101.91% (`signoff sim signoff/satbias.toml
+wakeup --samples 0` at commit c594321). The clean-clone run of commit 889437d gave 1.453 us at slow on the
+schematic, so the slow corner now keeps 2% of the row's 2 us.
 
 ## Bandgap
 
@@ -256,10 +280,45 @@ the plan's 65 degrees for wake-up does not at typical. The long Metal3 tracks an
 and pgate are the likely cause, and a shorter route for them is the next step.
 
 **No operating point for the extracted core at the fast corner.** At ff, 125 C and 3.6 V the extracted netlist
-still fails in gmin stepping, source stepping and the transient fallback. Node sets on the ports and on the Q1
-thermal node, and explicit transient ramps of 1 us and 10 us (`optran`), were tried without success, so
-core_stability has no extracted figure at fast and stays on the pending list. The testbench is bounded to four
-minutes a run so that the failure does not hold up CI.
+failed in Newton, gmin stepping, source stepping and the transient fallback. Node sets on the ports and on the Q1
+thermal node, and explicit transient ramps of 1 us and 10 us (`optran`), did not help. The cause is the kit's
+npn13G2 at high temperature, not the layout. In ngspice 45 at the hbt_bcs corner, a lone diode-connected unit at
+10 uA fails Newton's first iterations with NaN in its self-heating limiter from 80 C up. The bandgap core alone
+fails Newton at 120 and 125 C even from its own converged solution as nodesets, and converges at 110 C, or at
+125 C with only its HBTs set 15 degrees cooler (`dtemp`). The schematic passed only through dynamic gmin stepping,
+and on the extracted netlist gmin stepping succeeded or failed with changes that leave the circuit as it is (the
+input pair as 16 single fingers, a shunt of 1e9 or 1e15 ohm on every node). Once converged, both netlists give
+the same core current to five digits at every corner. ngspice's transient fallback then held each supply at its
+PWL value at time zero, 0 V, so it ended with the core off (iref 0.0003 uA).
+
+The loop benches now drop the supplies' PWL in the re-read deck and give the settled node voltages both as
+nodesets and as initial conditions, with ngspice's whole chain kept (`optran 1 1 1 100n 10u 0`). Newton still
+converges directly at typical and slow, and the schematic at fast still converges in gmin stepping. Where gmin
+and source stepping fail too, the transient operating point starts from the settled state at constant supplies
+and stays there. It has to come after source stepping, because a transient operating point straight after the
+failed Newton stopped with timestep too small, and with only source stepping ahead of it the schematic of the
+whole macro at fast stopped the same way in Q1. `signoff sim ... --samples 0` at commit aff7463 then gave:
+
+| Bench | typical | slow | fast |
+|---|---|---|---|
+| core_loop (signoff/bandgap.toml), extracted | 63.27 degrees | 65.15 degrees | 58.93 degrees |
+| core_loop, schematic | 72.17 degrees | 75.26 degrees | 66.96 degrees |
+| bandgap_loop, extracted | 61.41 degrees | 63.13 degrees | 57.11 degrees |
+| bandgap_loop, schematic | | | 65.06 degrees |
+| channel_loop, extracted | 89.29 degrees | 89.23 degrees | 89.09 degrees |
+| channel_loop, schematic | | | 89.02 degrees |
+| run time of core_loop, bandgap_loop and channel_loop, extracted | 9, 29 and 29 s | 8, 26 and 33 s | 83, 326 and 427 s |
+
+The schematic figures of the macro at fast equal those of the clean-clone run of commit 889437d. The extracted
+fast runs are slow because each of their three operating points (op and two ac) goes through the failed Newton,
+gmin stepping and source stepping first. In bandgap_loop one of the three converged in gmin stepping and two in
+the transient operating point. A run that took all three from the transient operating point (commit c594321)
+gave 57.15 degrees. signoff notes that these operating points converged only by the transient fallback.
+
+**Shunt conductance in the core current.** `rshunt=1e9` in the core_loop bench put 1 nS from every node to
+ground, the inner nodes of all 137 rppd strips included, so the extracted core ran 1.5% high (iref 20.403 against
+20.103 uA at typical) and lost 0.53 degrees (62.74 against 63.27). With the settled start the floating resistor
+bodies need no shunt, and the option is gone.
 
 **Gate line moving with vss at 1 MHz.** The OTA's Miller capacitor couples its output to the first stage's
 output, whose mirror load and NMOS driver are referred to vss, so at high frequency the gate line follows vss. On
@@ -337,6 +396,12 @@ initial operating point, with "timestep too small" in the bandgap's npn13G2, bec
 current does not converge when cold. These testbenches now start the transient from zero with `uic`, which is the
 physical state before the supplies rise. The 1 ms start-up ramp also needed a first step of 10 ns, a largest step
 of ramp/5000 and `itl4=200`.
+
+**Cold supply ramp of the power-down bench on the extracted core.** At the slow corner the powerdown bench
+stopped at 1.68 us, on the supply ramp from zero, with timestep too small in a load npn13G2 and NaN in its
+self-heating limiter. `trtol=1`, as in the start-up and vdd_logic-loss benches, passes at the three corners
+(`signoff sim signoff/satbias.toml powerdown --samples 0` at commit c594321). A largest step of 50 ns passed as
+well, with idd 0.0013605 against 0.0013609 uA at slow.
 
 **Comparator offset runs stopped at a strobe.** Fifteen of 90 offset runs stopped with "timestep too small" at a
 strobe edge, and slower (10 ns) edges made it worse, because the kit buffer then sat at its threshold for many
