@@ -168,8 +168,8 @@ small-signal loop keeps 55.89 degrees there (66.66 on the schematic, `signoff si
 --corner fast --at temp=-40 --at vdd=3.0`), so the cycle is a large-signal one between the loop and the release
 detector, and the late release on the 1 us start-up ramp points the same way. The part of the layout that causes
 it was not traced. The corner is not one of the sign-off corners, but the trimmed bench reaches it with its
-temperature sweep, so the reference and load rows stay open at fast. At typical and slow the same runs met both
-rows on the extracted core (reference 19.753 to 19.942 and 19.874 to 20.104 uA, loads 0.9879 to 1.001 mA).
+temperature sweep, so the reference and load rows stay open at fast. At slow, and at typical in a run with
+`--corner typical`, the trimmed bench met both rows on the extracted core (reference 19.753 to 19.942 and 19.874 to 20.104 uA, loads 0.9879 to 1.001 mA).
 
 **Wake-up settling on the extracted core.** With the drawn bandgap the wakeup bench settled in 1.343, 1.959 and
 1.298 us at typical, slow and fast, with peaks of 100.88, 100.49 and 101.91% (`signoff sim signoff/satbias.toml
