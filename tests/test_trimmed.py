@@ -53,8 +53,9 @@ def test_points_refuse_an_unsettled_window():
 
 def test_windows_follow_the_enable_and_the_supply_step():
     (early_low, late_low), (early_high, late_high) = trimmed.windows()
-    assert early_low[0] >= trimmed.ENABLE_US + 5 and late_low[1] <= trimmed.SUPPLY_STEP_US
-    assert early_high[0] >= trimmed.SUPPLY_STEP_US + 6 and early_low[1] <= late_low[0]
+    assert early_low[0] >= trimmed.RAMP_END_US + 5 and late_low[1] <= trimmed.SUPPLY_STEP_US
+    assert early_high[0] >= trimmed.SUPPLY_STEP_US + trimmed.SUPPLY_RAMP_US + 5 and early_low[1] <= late_low[0]
+    assert early_high[1] <= late_high[0]
 
 
 def test_temperature_is_replaced():
@@ -72,7 +73,7 @@ def test_decks_put_the_macro_first_and_the_code_on_pins():
         instances = [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"]
         assert instances[0] == "xdut"
     assert ".temp 27" in search and "vsupply vdd 0 pwl(0 0 1u 0 3u 3.3)" in search
-    assert ".temp 125" in point and "pwl(0 0 0.5u 0 2.5u 3.0 12u 3.0 13u 3.6)" in point and "code_pins code=21" in point
+    assert ".temp 125" in point and "pwl(0 0 0.5u 0 2.5u 3.0 12u 3.0 15u 3.6)" in point and "code_pins code=21" in point
 
 
 def test_bandgap_origin_tells_schematic_from_extracted():

@@ -17,11 +17,14 @@ SUPPLIES = [3.0, 3.6]
 TRIM_TEMP = 27
 REPLICA = "xdut.xopen.x{channel}.coll"
 
-# Point timing in us. Each supply is held until two windows agree, and the windows start about
-# 6 us after the settling seen at every corner (about 2 us after en), so an enable that comes a
-# few microseconds late still leaves them settled.
-ENABLE_US = 3
+# Point timing in us. The macro powers up with en high, so the core-ready gate releases it on the ramp,
+# and the supply then moves to its second value over 3 us, because a 1 us step costs the run a third
+# of its time steps. Each supply is held until two windows agree, and the windows start 6 us after
+# each ramp, well past the 2 us of wake-up, so a release that comes a few microseconds late still
+# leaves them settled.
+RAMP_END_US = 2.5
 SUPPLY_STEP_US = 12
+SUPPLY_RAMP_US = 3
 SETTLED_AFTER_US = 6
 WINDOW_US = 1
 SETTLED_PCT = 0.02
@@ -85,7 +88,7 @@ def search_deck(header, netlist, vdd_logic):
 def windows():
     """(early window, late window) in us for each supply in turn."""
     spans = []
-    for held_from in (ENABLE_US, SUPPLY_STEP_US + 1):
+    for held_from in (RAMP_END_US, SUPPLY_STEP_US + SUPPLY_RAMP_US):
         early = held_from + SETTLED_AFTER_US
         spans.append(((early, early + WINDOW_US), (early + 2 * WINDOW_US, early + 3 * WINDOW_US)))
     return spans
@@ -112,13 +115,12 @@ def point_deck(header, netlist, vdd_logic, code, temperature):
                          f"let iload_ma = abs(load_{name}{index}) * 1e3", "print iload_ma",
                          f"let iload_early_ma = abs(load_early_{name}{index}) * 1e3", "print iload_early_ma",
                          f"let collector_{name} = collector_{name}{index}", f"print collector_{name}"]
-    step = f"{SUPPLY_STEP_US}u {low} {SUPPLY_STEP_US + 1}u {high}"
+    step = f"{SUPPLY_STEP_US}u {low} {SUPPLY_STEP_US + SUPPLY_RAMP_US}u {high}"
     return "\n".join([
         *opening(f"satbias trimmed points at {temperature} C", at_temperature(header, temperature), netlist),
         f"vlogic vdd_logic 0 {vdd_logic}",
-        f"vsupply vdd 0 pwl(0 0 0.5u 0 2.5u {low} {step})",
-        f"ven en_source 0 pwl(0 0 {ENABLE_US}u 0 {ENABLE_US + 0.001:g}u {vdd_logic})",
-        "xbuf_en en en_source vdd_logic 0 sg13g2_buf_1",
+        f"vsupply vdd 0 pwl(0 0 0.5u 0 {RAMP_END_US}u {low} {step})",
+        "xbuf_en en vdd_logic vdd_logic 0 sg13g2_buf_1",
         f"xpins code4 code3 code2 code1 code0 search cmp_clk vdd_logic 0 code_pins code={code}",
         *FIXTURE,
         ".control", f"save {' '.join(probes)}", f"tran 10n {stop}u 0 200n uic", *measures, ".endc", ".end"]) + "\n"
