@@ -459,6 +459,28 @@ latch regenerates in a few hundred time steps at every strobe and the loose tole
 is to make the search itself cheaper, for example with fewer time points at each strobe, and to time each
 testbench by CPU rather than by its run folders.
 
+**Run folders that counted the build.** The per-testbench table of that run added up the span of each run
+folder's files, and the co-simulated runs hold a link to the compiled logic, whose time is the build's. Their
+spans therefore ran from the start of CI, and the table gave trimmed 311 s a run where a run takes about 100 s.
+With the link's own time (`os.lstat`), a `signoff run signoff/satbias.toml -j 4` on this machine gave spans that
+add up to 86.7 minutes, against 86.4 CPU-minutes of user time that `/usr/bin/time` printed for the same run.
+
+**Time steps of the co-simulated runs.** In the trim search, every edge of the tester clock costs about 30 time
+steps, because ngspice restarts its step at each source breakpoint, and each strobe about 100 more. A search run costs
+about 2 ms of device evaluation for each Newton iteration, and the forty load units take little of it (the same
+deck with each load as one unit of m=10 ran 7% faster). The function and trim_search testbenches ran the clock from 1 us to the end, so the tester
+clock now starts at 10 us and an sg13g2_and2_1 stops it once the search is over (39.7 us) or, in trim_search,
+once code 0 is loaded (45.7 us), before the code sweep. The function testbench also had its largest step set by
+the 10 ns print step, and now takes up to 100 ns. At typical this took the function run from 102 to 80 s with
+the same figures, and the trim_search run to 123 s.
+
+**Trimmed points.** A point deck spent 300 of its 990 time steps on the 1 us supply step from 3.0 to 3.6 V and
+410 on the enable. With the supply moving over 3 us and the macro powered up with en high (the core-ready gate
+then releases it on the ramp), the same deck took 6.6 s instead of 11 s, and the trimmed run at typical and slow
+gave the same figures to five digits (`signoff sim signoff/satbias.toml trimmed --corner typical,slow`). A shorter
+timeline did not help: with the windows 3 us after each ramp, iref at slow and -40 C still moved by 0.036%
+between them, and the deck took as long, because its cost is in the events rather than the time between them.
+
 ## Crossed corners
 
 The sign-off corners pair the slow MOS devices with the low supply, the cold end and the worst-case passives and
