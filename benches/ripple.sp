@@ -6,7 +6,7 @@
 .param settle=10u
 .csparam ripple_freq={ripple_freq}
 .csparam settle={settle}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 * Supplies up and enabled, then 100 mV peak to peak on vdd
 vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})

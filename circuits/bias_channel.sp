@@ -32,15 +32,16 @@ xmcbias cgate cgate ctop ctop sg13_hv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps
 xisobias ctop vdd vss isolbox w=10u l=6u
 xrbias ctop vss vss rppd w=0.5u l=36.25u b=7              ; 150 kohm, 1.5 V at 10 uA
 
-* Hold the cascode gate against X at wake-up, because a gate lifted through its overlap lets the replica
-* collector follow X above 1.6 V while the replica is still off.
-xccg cgate vss cap_cmim w=18u l=18u                       ; 0.5 pF, several times the cascode's gate capacitance
+* Hold the cascode gate against X at wake-up, because a gate that is up before X lets the replica collector
+* follow X above 1.6 V while the replica is still off. X arrives 0.3 to 0.4 us after ready.
+xccg cgate vss cap_cmim w=26u l=26u                       ; 1 pF, keeps the gate under 2 V for 0.3 us
 
 * drive the bases
 xmfol vdd xg source vss sg13_hv_nmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u  ; gm/ID 4.7 at L 2u, 4.5 uA/um
-xpsink sgate pbias vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u  ; unit, gm/ID 6 at L 2u, 0.71 uA/um
-xmsref sgate sgate vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; gm/ID 8 at L 2u, 1.25 uA/um
-xmsink source sgate vss vss sg13_hv_nmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  ; 80 uA, eight reference fingers
+
+* Sink the follower's bias through rppd, not a copy of pbias, because a current source on pbias carries the gate
+* line's ripple into the follower faster than the loop can follow.
+xrsink source vss vss rppd w=1u l=34u                      ; 8.8 kohm, 84 to 90 uA at the three corners
 
 * compensate the loop
 * xcc carries the loop past the follower and its base load. xcx keeps x slower than the cascode gate at wake-up,
@@ -51,7 +52,6 @@ xcx x vss cap_cmim w=52u l=52u                            ; 4 pF
 * clamp in power-down
 xmdx x en_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmds source en_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmdg sgate en_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmdc cgate en_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * add wire loads
@@ -60,6 +60,5 @@ xcw_source source vss cparasitic c=20f
 xcw_rbase rbase vss cparasitic c=10f
 xcw_coll coll vss cparasitic c=10f
 xcw_cgate cgate vss cparasitic c=20f
-xcw_sgate sgate vss cparasitic c=10f
 
 .ends bias_channel

@@ -67,7 +67,14 @@ xoff_cascode imaster en vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.
 
 * decouple gate line to vdd
 xdecouple vdd gate cap_cmim w=5u l=5u
-xcw_gate gate vss cparasitic c=100f
-xcw_cascode imaster vss cparasitic c=100f
+
+* Hold the cascode line to vdd, because the capacitance of the DAC and of the cascodes' drains to the low side
+* would otherwise draw supply ripple through the input branch above 1 MHz.
+xdecouple_cascode vdd imaster cap_cmim w=44u l=44u $ 2.9 pF
+
+* add wire loads
+* Both lines run between vdd shields, so their wire capacitance is to vdd.
+xcw_gate gate vdd cparasitic c=100f
+xcw_cascode imaster vdd cparasitic c=100f
 
 .ends bias_mirror

@@ -34,9 +34,10 @@ xlo vdd vss on on_b pgate x_lo xg_lo base_lo bias_channel
 xpa vdd vss on on_b pgate x_pa xg_pa base_pa bias_channel
 
 * Top-level wire loads
+* imaster runs between vdd shields, like the mirror's own lines.
 xcw_pgate pgate vss cparasitic c=60f
 xcw_iref iref vss cparasitic c=40f
-xcw_imaster imaster vss cparasitic c=20f
+xcw_imaster imaster vdd cparasitic c=20f
 .ends satbias_open
 
 * Closed loops
