@@ -302,6 +302,124 @@ finished after 3 minutes. With the vdd-referred OTA, a `.nodeset` of every named
 from a supply ramp at each corner, made it converge directly at typical and slow. At fast the direct iteration still
 failed with a NaN in the HBT self-heating limiter, and the transient fallback converged in about 3 minutes.
 
+## Supply rejection
+
+The third attempt at the supply_ripple row meets it at every corner and frequency on the schematics. It changes the
+bandgap's second stage and gate line, the mirror's cascode line, the channel's follower sink and the channel's cascode-gate
+capacitor, and each change is an entry below. Unless an entry names another run, the figures come from `signoff sim
+signoff/satbias.toml BENCH --corner typical,slow,fast --samples 0 -j 2 --out build/signoff/attempt3_BENCH` on the
+circuits of commit 795d3b6, and the figures before the change from the same command on commit 1fa8bc3.
+
+Load current ripple, peak to peak, with 100 mV peak to peak on vdd (ripple testbench):
+
+| Corner | 10 kHz | 1 MHz | 10 MHz |
+|---|---|---|---|
+| typical | 0.021% | 0.78% | 1.19% |
+| slow | 0.026% | 0.88% | 1.46% |
+| fast | 0.022% | 0.71% | 1.01% |
+| typical, commit 1fa8bc3 | 0.20% | 21.8% | 122% |
+| slow, commit 1fa8bc3 | 0.21% | 23.4% | 866% (loads off) |
+| fast, commit 1fa8bc3 | 0.19% | 21.0% | 72.1% |
+
+The other rows of the same runs:
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| startup, iref on the 1 us and 1 ms ramps | 16.2 to 23.8 uA | 20.12 | 18.26 | 22.25 |
+| startup_release | 10 nA | 0.00001 | under 0.00001 | 0.0098 |
+| startup_hold, 1 us and 1 ms ramps | 60%, binds at slow | 252 and 99.8 | 325 and 99.9 | 144 and 5.9 |
+| startup_overshoot | 105% | 100.10 | 100.09 | 100.19 |
+| wakeup_settling | 2 us | 1.186 | 1.412 | 1.046 |
+| wakeup_overshoot | 105% | 100.09 | 100.08 | 100.17 |
+| startup_soa, wakeup_soa, powerdown_soa, logic_loss_soa | 0 | 0 | 0 | 0 |
+| bandgap_stability, unity gain in parentheses | 50 degrees | 78.6 (3.3 MHz) | 78.5 (4.3 MHz) | 76.7 (2.4 MHz) |
+| channel_stability, unity gain in parentheses | 50 degrees | 90.1 (111 MHz) | 89.6 (114 MHz) | 90.6 (102 MHz) |
+| powerdown_current | 1 uA, binds at fast | 0.0017 | 0.0014 | 0.035 |
+| powerdown_bases and powerdown_loads | 50 mV, 1 uA | 0.00003, 0.00005 | 0.00002, 0.00005 | 0.00025, 0.0009 |
+| logic_loss_current, logic_loss_pin, logic_loss_bases | 1 uA, 0.1 uA, 50 mV | 0.0012, 0.00004, 0.00003 | 0.0005, 0.00005, 0.00002 | 0.037, 0.00002, 0.00025 |
+| active_current | 1.2 mA, binds at typical | 0.966 | 0.909 | 1.005 |
+| function, load current at the found code | 0.94 to 1.06 mA | 1.0046 (code 16) | 1.0044 (24) | 0.9979 (8) |
+| load_trimmed | 0.94 to 1.06 mA | 0.9994 to 1.0051 | no figure, see below | 0.9954 to 1.0008 |
+
+The core alone, `signoff sim signoff/bandgap.toml core_loop --corner typical,slow,fast --samples 0 -j 2`, gave 62.74
+and 64.37 degrees at typical and slow and no operating point at fast (`--out build/signoff/core`), as before,
+because it simulates the extracted layout, which still has the old second stage. With `--schematic` (`--out
+build/signoff/core_schematic`) the new core gave 77.7, 77.3 and 75.9 degrees.
+
+**Gate line on PMOS diodes.** The second stage now drives its 20 uA into two diode-connected units on pgate (xmdio)
+instead of a PMOS current source, and the compensation (12 kohm and 2.9 pF) runs from o1 to vss, where the driver's
+gate is referred. The diodes' 160 uS hold pgate to vdd at every frequency, so the OTA output no longer pulls it
+toward vss above the loop's bandwidth, and the driver keeps the mirror's current density, so o1 sits at the level of
+d1. The load, its en-gated bias and its power-down switch are gone, so the bandgap draws about what it did. An AC
+run of the bandgap_loop testbench with vdd as the source and the probe closed put pgate at 0.25 mV peak to peak
+against vdd at typical and 1 MHz (34 mV before) and 5 mV at 10 MHz. Four diode units gave no lower load ripple at 10
+MHz in the same AC run, because the rest of the path sets the floor there. A 1 pF cap_cmim from pgate to vdd
+(xcgate) took the AC figure at slow and 10 MHz from 1.57 to 1.42% and costs about 8 degrees of loop margin.
+
+**Supply ripple drawn through the mirror's input branch.** With the gate line fixed, the AC run still gave about 4%
+at typical and 10 MHz. The mirror's cascode line imaster follows vdd, and its capacitance to the low side (the DAC's
+cascodes and their wire, and the overlap of the output cascodes to X) draws a displacement current through the input
+branch, which every output copies. A 2.9 pF cap_cmim from imaster to vdd now supplies that current. The wire
+estimates of the mirror's gate and cascode lines and of the top-level imaster route moved to vdd, because those
+lines must be drawn between vdd shields when the mirror and the top level are laid out. With the estimates left to
+vss the AC run gave over 3% at typical and 10 MHz. Note that the DAC's own 40 fF estimate on imaster is still to
+vss. An NMOS common gate between the DAC and the mirror, with the output cascodes on an RC-filtered line, gave about
+the same rejection (1.3% at typical and 10 MHz in the AC run) with six more devices and the same delay at wake-up,
+and was not kept.
+
+**Follower sink on the gate line.** The follower's 80 uA sink was a copy of pbias, which is pgate, and the channel
+loop has a gain of only about 10 at 10 MHz, so the sink's share of the gate line's ripple gave about 5% at typical
+and 10 MHz in the AC run. An RC filter on the sink's gate (200 kohm and 1 pF to vss) removed it, but the filter then
+settled only after ready, and the load crept up while the follower's rising gate voltage charged X's 4 pF, so the
+wakeup testbench at slow settled in 2.25 us (on the circuits of commit 1fa8bc3 with only that filter added). A
+faster filter (100 kohm and 0.5 pF) settled in 1.63 us with a peak of 106.1%. The sink is now an 8.8 kohm rppd strip
+from the follower's source to vss. It draws 84 to 90 uA at the three corners, since the rppd's temperature
+coefficient follows that of VBE. It needs no bias and saves the 10 uA reference branch of each channel.
+
+**Replica collector above 1.6 V behind the slower mirror.** The imaster capacitor delays the mirror's outputs by
+about 0.15 us after ready, so the cascode gate (0.5 pF) was up before X and the replica collectors followed X to
+1.62 to 1.65 V. The startup testbench at typical on the 1 us ramp and the wakeup testbench at typical and slow each
+counted five warnings. The cascode-gate capacitor is now 1 pF, which keeps the gate under 2 V until X arrives, and
+every testbench counts none.
+
+**Isolation wells of the channel left on vdd.** With the cascode's and the bias diode's isolation wells on the
+cascode gate instead of vdd, the load ripple at 10 MHz was 0.1 to 0.2% lower in the AC run, but the channel_loop
+testbench then found no operating point at fast (gmin stepping, source stepping and the transient fallback failed),
+and with the wells on X the same solve ran for over 25 CPU-minutes without an answer. The wells stay on vdd.
+
+**Timestep too small in the ripple testbench at 10 kHz.** The run at typical and 10 kHz stopped at 4.31 us, 0.31 us
+after enable, in a load npn13G2 that was still off. `trtol=1`, as in the start-up testbench, passes (0.021%), and
+the run at typical and 1 MHz gave the same figure with and without it (0.7776% and 0.7775%).
+
+**Timestep too small in the trimmed testbench at slow.** The co-simulated search of the trimmed testbench stops at
+4.39 to 4.43 us, while the core starts and the loads are still off, in a load npn13G2. Without xcgate the search at
+fast stopped the same way. With the search at `reltol=1e-4` instead of `1e-3`, the point deck at -40 C stopped at
+3.46 us in the same device, while pgate fell at 7.6 V/us and the start-up sense node cg dipped to -0.25 V. A copy of
+`tools/trimmed.py` with `reltol=1e-4` in the search and `trtol=1` in its decks ran through at slow (loads 0.9929 to
+0.9995 mA, iref 19.85 to 20.05 uA, found code 23), and `rshunt=1e12` also passed the point deck. `trtol=1` and
+`itl4=1000` alone did not pass the search. The testbench in the repository therefore gives load_trimmed no figure at
+slow.
+
+**Start-up under mismatch with another draw.** The ten slow samples of the startup testbench (`--samples 10`, row
+startup_mismatch, `--out build/signoff/attempt3_startup_mismatch`) gave 17.40 to 18.89 uA, with a hold point of 99.6
+to 100.2% on the 1 ms ramp. Before xcgate was added, the same command gave 16.09 uA in sample 8, under the row's
+16.2 uA, with the core 3.7% low, the DAC's ratio 4.0% low and the mirror's iref output 3.8% low. A changed netlist
+redraws every sample, and with `--seed 2` and `--seed 3` that netlist gave at least 17.38 and 17.26 uA, against
+17.37 and 17.10 uA on commit 1fa8bc3, so the spread did not grow. Note that the row's margin at slow (2.06 uA under
+the nominal 18.26 uA) is only three to four times the spread's sigma in these runs (0.49 to 0.80 uA).
+
+**Hold point at fast on the 1 ms ramp.** The diodes bound how far the driver can pull pgate at a low supply, so at
+the fast corner the kick lets go (vdd about 0.87 V) with the core at 5.9% of its final current, against 71.5%
+before. The core still comes up (iref 22.25 uA), and the row binds at slow, where the figure is 99.9%. On the 1 us
+ramp the core is at 2.5 to 3.3 times its final current when the kick lets go at typical and slow (101 and 103%
+before), and the core-ready gate keeps that surge from the loads. The crossed corner ff_hot_low, where the hold
+point was already 56%, and the 50-sample start-up at slow were not rerun.
+
+**Drawn core not updated.** layout/bandgap.py still draws the load, its bias and the Miller capacitor on ota_out.
+Until it draws the two diode units on pgate, xcgate, the smaller driver and the compensation capacitor's plate on
+vss, `signoff run signoff/bandgap.toml` finds an LVS mismatch, and core_loop simulates the old core. core_loop also
+still loads the gate line with eight channel units, where the channels now have four.
+
 ## Testbenches and co-simulation
 
 **Measures of dot lines are not vectors.** Results of `.meas` lines are not visible to `let` in the control
