@@ -28,27 +28,27 @@ xmaster_src master_d master_gate master_top vdd sg13_hv_pmos w=8u l=0.6u ng=2 as
 xmaster_cas master_gate imaster master_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
 
 * Gate line loads of the macro
-* Eight units in the four output channels, two in the comparator, each into a diode, and the top-level wire
+* One unit in each output channel, two in the comparator and two and a fifth in the core-ready gate, each into a
+* diode, the decoupling capacitor beside the bandgap and the top-level wire
 xlna_cas lna_cas loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
-xlna_sink lna_sink loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 xmixer_cas mixer_cas loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
-xmixer_sink mixer_sink loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 xlo_cas lo_cas loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
-xlo_sink lo_sink loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 xpa_cas pa_cas loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
-xpa_sink pa_sink loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
-xcmp_tail cmp_tail loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
-xcmp_sink cmp_sink loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
+xcmp_tail cmp_tail loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xcmp_sink cmp_sink loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xready_reference ready_reference loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xready_tail ready_tail loop_b vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xready_delay ready_delay loop_b vdd vdd sg13_hv_pmos w=2.8u l=2u as=0.952p ad=0.952p ps=6.28u pd=6.28u
 xlna_cas_diode lna_cas lna_cas 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xlna_sink_diode lna_sink lna_sink 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmixer_cas_diode mixer_cas mixer_cas 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmixer_sink_diode mixer_sink mixer_sink 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xlo_cas_diode lo_cas lo_cas 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xlo_sink_diode lo_sink lo_sink 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xpa_cas_diode pa_cas pa_cas 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xpa_sink_diode pa_sink pa_sink 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcmp_tail_diode cmp_tail cmp_tail 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcmp_sink_diode cmp_sink cmp_sink 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xready_reference_diode ready_reference ready_reference 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xready_tail_diode ready_tail ready_tail 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xready_delay_diode ready_delay ready_delay 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcgate vdd loop_b cap_cmim w=26u l=26u
 cwire loop_b 0 60f
 
 .control

@@ -105,9 +105,6 @@ xmlb o1 d1 vss vss sg13_hv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.
 xmdrv ota_out o1 vss vss sg13_hv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ four mirror devices, 20 uA at the mirror's 0.62 uA/um, gm/ID 7.7 at L 4u
 xmdio pgate pgate vdd vdd sg13_hv_pmos w=28u l=2u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u $ two units, gm/ID 8.1 at L 2u, 160 uS
 
-* decouple the gate line to vdd
-xcgate vdd pgate cap_cmim w=26u l=26u $ 1 pF, about 8 degrees of loop margin
-
 * compensation
 xrz o1 z vss rppd w=1u l=46u $ 12k, zero below the gate line's pole
 xcc z vss cap_cmim w=44u l=44u $ 2.9 pF

@@ -33,6 +33,9 @@ xmixer vdd vss on on_b pgate x_mixer xg_mixer base_mixer bias_channel
 xlo vdd vss on on_b pgate x_lo xg_lo base_lo bias_channel
 xpa vdd vss on on_b pgate x_pa xg_pa base_pa bias_channel
 
+* Decouple the gate line to vdd beside the bandgap
+xcgate vdd pgate cap_cmim w=26u l=26u $ 1 pF, about 8 degrees of loop margin
+
 * Top-level wire loads
 * imaster runs between vdd shields, like the mirror's own lines.
 xcw_pgate pgate vss cparasitic c=60f
