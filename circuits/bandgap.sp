@@ -99,17 +99,15 @@ xminb o1 b tail tail sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u 
 xmla d1 d1 vss vss sg13_hv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ gm/ID 7.9 at L 4u, 0.62 uA/um
 xmlb o1 d1 vss vss sg13_hv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* second stage and its load bias
-* Bias the load from a gate-driven sink, not from the mirror, because a copy of d1
-* feeds the input signal past the Miller capacitor and lags at wake-up when filtered.
-xmdrv ota_out o1 vss vss sg13_hv_nmos w=40u l=4u ng=8 as=9.10p ad=7.60p ps=53.64u pd=43.04u $ five mirror devices, so it beats the load from the zero state, gm/ID 10 at L 4u, 0.36 uA/um
-xmbias pb2 en vss vss sg13_hv_nmos w=0.45u l=20u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 6.6 to 7.1 uA at the three corners
-xmpdio pb2 pb2 vdd vdd sg13_hv_pmos w=7u l=2u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ half unit, so the load carries about 14 uA
-xmload ota_out pb2 vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ unit
+* second stage into diodes on the gate line
+* The driver's current returns through PMOS diodes on pgate, so the gate line follows vdd at every frequency
+* and the loop is compensated on o1 against vss, where the driver's gate is referred.
+xmdrv ota_out o1 vss vss sg13_hv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ four mirror devices, 20 uA at the mirror's 0.62 uA/um, gm/ID 7.7 at L 4u
+xmdio pgate pgate vdd vdd sg13_hv_pmos w=28u l=2u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u $ two units, gm/ID 8.1 at L 2u, 160 uS
 
-* Miller compensation
-xrz o1 z vss rppd w=1u l=46u $ 12k, zero near the output pole
-xcc z ota_out cap_cmim w=44u l=44u $ 2.9 pF
+* compensation
+xrz o1 z vss rppd w=1u l=46u $ 12k, zero below the gate line's pole
+xcc z vss cap_cmim w=44u l=44u $ 2.9 pF
 
 * start-up release
 * The sense current reaches the release comparator only through a VBE and VGS
@@ -135,7 +133,6 @@ xmclamp vdd surge pgate vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u 
 
 * power-down clamps
 xmoffp pgate en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmoffb pb2 en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffs sg en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffdet det en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffcg cg en_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
