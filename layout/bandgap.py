@@ -390,7 +390,7 @@ def build(global_nets):
     resistor_row = row
 
     # Compensation capacitor, its plates brought out below it on Metal4
-    cap_pins = [Pin("ota_out", 0, 0, layer="metal4"), Pin("z", 0, 0, layer="metal4")]
+    cap_pins = [Pin("vss", 0, 0, layer="metal4"), Pin("z", 0, 0, layer="metal4")]
     cap_x = 60.0
     cap_pins[0].x, cap_pins[1].x = cap_x + 3.0, cap_x + 10.5
     base = resistor_row.top + 0.2
@@ -440,8 +440,7 @@ def build(global_nets):
         drain = "d1" if name == "a" else "o1"
         row.mos(nmos, 4, 4, 1, drain, "d1", "vss")
     row.mos(nmos, 4, 4, 1, "vss", "vss", "vss")
-    row.mos(nmos, 40, 4, 8, "ota_out", "o1", "vss")
-    row.mos(nmos, 0.45, 20, 1, "pb2", "en", "vss")
+    row.mos(nmos, 32, 4, 4, "ota_out", "o1", "vss")
     row.mos(nmos, 0.45, 23, 1, "sg", "en", "vss")
     row.mos(nmos, 0.7, 20, 1, "surge", "en", "vss")
     row.mos(nmos, 2, 0.5, 1, "vdd", "surge", "pgate")
@@ -457,9 +456,9 @@ def build(global_nets):
     # PMOS row on vdd: pgate units interdigitated with dummies
     row = Row(drawing, 1.6, y + 1.6)
     pmos = "pmosHV"
-    units = ["dummy", "a", "b", "icore", "tail", "cg", "surge", "cg", "tail", "icore", "b", "a", "dummy",
-             "ota_out", "pb2", "ota_out", "dummy", "det", "sg", "sg", "det", "dummy"]
-    gates = {"ota_out": "pb2", "pb2": "pb2", "det": "det", "sg": "det"}
+    units = ["dummy", "pgate", "a", "b", "icore", "tail", "cg", "pgate", "surge", "pgate", "cg", "tail", "icore",
+             "b", "a", "pgate", "dummy", "det", "sg", "sg", "det", "dummy"]
+    gates = {"det": "det", "sg": "det"}
     for drain in units:
         if drain == "dummy":
             row.mos(pmos, 7, 2, 1, "vdd", "vdd", "vdd")
@@ -467,7 +466,7 @@ def build(global_nets):
             row.mos(pmos, 7, 2, 1, drain, gates.get(drain, "pgate"), "vdd")
     row.mos(pmos, 0.45, 20, 1, "a", "sg", "vdd")
     row.mos(pmos, 0.45, 5, 1, "tail", "sg", "vdd")
-    for drain in ("pgate", "pb2", "sg", "det"):
+    for drain in ("pgate", "sg", "det"):
         row.mos(pmos, 1, 0.5, 1, drain, "en", "vdd")
     enclose(drawing, row, "vdd", "n", well=True)
     y = router.channel(row.pins, row.top + 0.5, global_nets) + 0.3
