@@ -38,6 +38,12 @@ R2_UNITS = 25
 
 PORTS = ["vdd", "vss", "en", "en_b", "ota_out", "pgate", "icore"]
 
+# Trunks nearest the cell, in this order
+# The compensation node o1 sees its capacitor only through 12 kohm, so its trunk and tracks run between the
+# supplies. Next to the start-up net sg, 14 fF of coupling was enough to make the extracted core and its kick
+# relax at about 1.4 MHz at the slow corner.
+SHIELDED = ("vss", "o1", "vdd")
+
 
 def um(value):
     return int(round(value * 1000))
@@ -208,13 +214,15 @@ class Row:
 class Router:
     """One track per net in each channel, stubs from the pins and trunks on the left."""
 
-    def __init__(self, drawing, trunk_x):
+    def __init__(self, drawing, trunk_x, first=()):
         self.drawing = drawing
         self.trunk_x = trunk_x
         self.trunks = {}
         self.taps = {}
         self.nets = []
         self.labelled = set()
+        for net in first:
+            self.trunk(net)
 
     def trunk(self, net):
         if net not in self.trunks:
@@ -356,7 +364,7 @@ def chain_nets(name, count, start, end):
 
 def build(global_nets):
     drawing = Drawing()
-    router = Router(drawing, trunk_x=-1.5)
+    router = Router(drawing, trunk_x=-1.5, first=SHIELDED)
 
     # Resistor row
     row = Row(drawing, 0.0, 0.0)
