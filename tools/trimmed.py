@@ -45,7 +45,7 @@ def at_temperature(header, temperature):
 
 def opening(title, header, netlist):
     return [f"* {title}", header.rstrip(), f'.include "{netlist}"', f'.include "{ROOT}/circuits/satbias_analog.sp"',
-            f'.include "{ROOT}/benches/lib/fixture.sp"', ".option method=gear reltol=1e-4", *MACRO]
+            f'.include "{ROOT}/benches/lib/fixture.sp"', ".option method=gear reltol=1e-4 trtol=1", *MACRO]
 
 
 def search_deck(header, netlist, vdd_logic):
