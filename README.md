@@ -109,33 +109,60 @@ by the script. Q1 sits in the middle of a 3 x 3 npn13G2 array with the eight Q2 
 substrate ring. R1, R2a and R2b are one row of 135 rppd unit strips (16.865 um long) with a dummy at each end. R1
 is 17 groups of five strips in parallel and R2a and R2b are 25 strips each, spread and mirrored along the row. The
 pgate units, the OTA input pair, the first-stage mirror and the detector mirror are single fingers, interdigitated
-with dummies inside guard rings, and the input pair has its own well on the tail. Each net has one Metal3 track in
-the channel above its row, with a Metal2 stub from every terminal, and Metal4 trunks on the left join the
-channels. The ports are labelled on Metal3, with ota_out and pgate as separate pins.
+with dummies inside guard rings, and the input pair has its own well on the tail. The four fingers of the second
+stage's PMOS diode (xmdio) are placed among the pgate units, one inside each end dummy and one on each side of the
+surge sense in the middle, so the gate line gets no longer. The NMOS driver (xmdrv) is four 8 um fingers next to
+the mirror load, and the bottom plate of the compensation capacitor is on vss.
+
+Each net has one Metal3 track in the channel above its row, with a Metal2 stub from every terminal, and Metal4
+trunks on the left join the channels. The trunk and tracks of o1 run between those of vss and vdd, because o1
+reaches its compensation capacitor only through the 12 kohm zero resistor, so any wire next to it moves the
+driver's gate. The ports are labelled on Metal3, with ota_out and pgate as separate pins.
 
 ![Bandgap layout](doc/plots/bandgap_layout.png)
 
-The `signoff run signoff/bandgap.toml` of the clean-clone run named above gave these figures for the cell:
+`signoff run signoff/bandgap.toml --out build/signoff/bandgap_new` at commit 6ce3f46 gave these figures for the
+cell. The run ended SIGNOFF FAIL, because core_stability has no value at the fast corner.
 
 | Check | Limit | Figure |
 |---|---|---|
 | DRC, kit deck | 0 errors | 0 |
 | LVS against `circuits/bandgap.sp` | match | match |
-| Area | | 211.82 x 123.92 um (26248 um2) |
-| core_stability, typical, extracted | 50 degrees | 62.74 degrees (unity gain 2.68 MHz) |
-| core_stability, slow, extracted | 50 degrees | 64.37 degrees (unity gain 3.31 MHz) |
-| core_stability, fast, extracted | 50 degrees | no value, the operating point does not converge |
+| Area | | 188.65 x 124.92 um (23565 um2) |
+| core_stability, typical, extracted | 50 degrees | 80.45 degrees (unity gain 3.32 MHz) |
+| core_stability, slow, extracted | 50 degrees | 79.56 degrees (unity gain 4.50 MHz) |
+| core_stability, fast, extracted | 50 degrees | no value, ngspice had not finished after the testbench's 4 minutes |
 | fault_layout, short R1 strap | caught by LVS | caught |
 
-With an earlier version of the same testbench, which solved its operating point directly, the schematic gave
-71.96, 75.0 and 66.79 degrees at typical, slow and fast, and the macro's `bandgap_loop` gave 66.46 degrees at
-fast, so the core alone agreed with the macro within 0.4 degrees, and the wiring cost about 9 to 10 degrees.
+On the schematic the same testbench gives 85.59, 85.17 and 82.25 degrees at typical, slow and fast (`signoff sim
+signoff/bandgap.toml core_loop --schematic --corner typical,slow,fast --samples 0`), so the wiring costs about 5
+degrees. At the fast corner the extracted core settles in the testbench's transient, but its operating point is
+not found in time at 125 C (see the design notes, Bandgap layout). With the same extraction, `signoff sim
+signoff/bandgap.toml core_loop --corner fast --samples 0` gives 77.93 degrees with `--at temp=110` and 71.15
+degrees with `--at temp=-40 --at vdd=3.0`.
 
-The macro's configuration does not simulate the drawn core yet. A trial run with it did give the trimmed
-reference on the extracted core at typical (19.75 to 19.94 uA), but the start-up testbench measures the kick and
-branch currents by device name, which the extracted netlist renumbers, and the macro's loop benches find no
-operating point through the extracted core at the fast corner, which is also why core_stability has no figure
-there. The trimmed reference row therefore stays open.
+The macro's configuration simulates the drawn core from its extracted netlist. `signoff sim signoff/satbias.toml
+bandgap_loop startup --corner typical,slow,fast --samples 0 -j 2 --out build/signoff/macro_new` at commit 6ce3f46
+gave these figures:
+
+| Row | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| bandgap_stability, phase margin | 50 degrees | 78.45 degrees | 77.97 degrees | 76.23 degrees |
+| startup, untrimmed iref after a 1 us or 1 ms ramp | 16.2 to 23.8 uA | 20.117 uA | 18.259 uA | 22.249 uA |
+| startup_release, kick current after start-up | 10 nA | 1.1e-5 nA | 2.8e-9 nA | 0.0098 nA |
+| startup_hold, 1 ms ramp | at least 60% | 99.78% | 99.88% | 5.89%, missed |
+| startup_hold, 1 us ramp | at least 60% | 235.46% | 185.06% | 139.27% |
+| startup_overshoot, load peak | 105% | 100.69% | 100.57% | 101.36% |
+| startup_soa | 0 warnings | 0 | 0 | 0 |
+
+On the 1 ms ramp at fast the kick lets go at 0.24 ms, with the branches at 0.65 uA of their final 11.09 uA. The
+schematic gives the same 5.85% (`signoff sim signoff/satbias.toml startup --schematic --corner fast --at
+ramp_time=1e-3 --samples 0`), so the missed row comes from the circuit, not from the layout.
+
+The trimmed testbench at the fast corner (`signoff sim signoff/satbias.toml trimmed --corner fast --samples 0
+--out build/signoff/trimmed_fast`, commit 6ce3f46) settled at all six points on the extracted core, -40 C and
+3.0 V included. It found code 8 and gave iref from 19.908 to 20.048 uA and load currents from 0.99552 to
+1.0008 mA.
 
 ## Pins
 

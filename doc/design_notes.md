@@ -362,6 +362,34 @@ finished after 3 minutes. With the vdd-referred OTA, a `.nodeset` of every named
 from a supply ramp at each corner, made it converge directly at typical and slow. At fast the direct iteration still
 failed with a NaN in the HBT self-heating limiter, and the transient fallback converged in about 3 minutes.
 
+**Core and kick relaxing on the extracted layout at the slow corner.** After the second stage was changed to drive
+PMOS diodes on the gate line, with the compensation capacitor from z to vss, the first `signoff run
+signoff/bandgap.toml` of the redrawn cell (commit 4d579c3) gave no core_stability figure at slow, because the core
+current read 9.15 uA. A 40 us transient of that deck showed the core and its start-up kick cycling at about 1.4
+MHz, with a and b swinging between 0.2 and 0.9 V, while the schematic settled by 4 us. The Metal3 tracks of o1 and
+sg were neighbours in the NMOS channel, and so were their Metal4 trunks, which gave 14 fF between the two nets. o1
+now reaches its capacitor only through the 12 kohm zero resistor, so every edge of sg moves the driver's gate. With
+only that capacitor deleted from the extracted netlist, the same transient settled like the schematic. The trunks
+of vss, o1 and vdd are now placed first, so o1 runs between the supplies in every channel, with no coupling to sg
+and 1 fF to d1 (30 fF before). `signoff run signoff/bandgap.toml` at commit 6ce3f46 then gave 80.45 and 79.56
+degrees at typical and slow. The trimmed testbench at fast, whose point at -40 C and 3.0 V never settled on the
+earlier core (see Open findings), settled at all six points (`signoff sim signoff/satbias.toml trimmed --corner
+fast --samples 0` at commit 6ce3f46). On the earlier core, o1 and sg were three tracks apart, and the cause of that
+cycle stays untraced.
+
+**No operating point for the extracted core at the fast corner, with the diode-loaded OTA.** At ff, 125 C and
+3.6 V the settling transient of core_loop ends in the schematic's state (a and b at 0.574 V, iref 22.17 uA), but the
+operating point after it is not found. Newton's method stops with NaN in the npn13G2 self-heating limiter, gmin and
+source stepping fail, and ngspice's transient operating point either stopped with timestep too small in the
+detector's npn13G2 (xq4) or ran past the testbench's 4 minutes. The deck run by hand without a time limit had not
+finished after 25 minutes. ngspice's transient operating point starts from the state that source stepping left,
+not from the settled node voltages, whose `.ic` lines count only in a transient with `uic`. Whether it converges
+therefore depends on small changes of the netlist. With some groups of extracted coupling capacitors deleted by
+hand it converged in 11 to 124 s, and with other groups deleted it failed. The macro's bandgap_loop testbench
+converged through its transient operating point at fast (76.23 degrees). The same extraction gives 77.93 degrees
+at ff, 3.6 V and 110 C, where Newton converges directly, and 71.15 degrees at ff, 3.0 V and -40 C. The
+core_stability row stays without a figure at fast.
+
 ## Testbenches and co-simulation
 
 **Measures of dot lines are not vectors.** Results of `.meas` lines are not visible to `let` in the control
