@@ -475,10 +475,39 @@ ramp the core is at 2.5 to 3.3 times its final current when the kick lets go at 
 before), and the core-ready gate keeps that surge from the loads. The crossed corner ff_hot_low, where the hold
 point was already 56%, and the 50-sample start-up at slow were not rerun.
 
-**Drawn core not updated.** layout/bandgap.py still draws the load, its bias and the Miller capacitor on ota_out.
-Until it draws the two diode units on pgate, xcgate, the smaller driver and the compensation capacitor's plate on
-vss, `signoff run signoff/bandgap.toml` finds an LVS mismatch, and core_loop simulates the old core. core_loop also
-still loads the gate line with eight channel units, where the channels now have four.
+**Drawn core updated.** layout/bandgap.py now draws the two diode units on pgate, the smaller driver and the
+compensation capacitor's plate on vss (the layout notes below). The 1 pF decoupling capacitor of the gate line
+(xcgate) sits in the top level beside the bandgap rather than in the drawn cell, which is the same node in the
+macro, and core_loop loads its gate line with that capacitor and with the units that the macro now hangs on pgate:
+one in each channel, two in the comparator and 2.2 in the core-ready gate.
+
+**Core and kick relaxing on the extracted layout at the slow corner.** After the second stage was changed to drive
+PMOS diodes on the gate line, with the compensation capacitor from z to vss, the first `signoff run
+signoff/bandgap.toml` of the redrawn cell (commit 4d579c3) gave no core_stability figure at slow, because the core
+current read 9.15 uA. A 40 us transient of that deck showed the core and its start-up kick cycling at about 1.4
+MHz, with a and b swinging between 0.2 and 0.9 V, while the schematic settled by 4 us. The Metal3 tracks of o1 and
+sg were neighbours in the NMOS channel, and so were their Metal4 trunks, which gave 14 fF between the two nets. o1
+now reaches its capacitor only through the 12 kohm zero resistor, so every edge of sg moves the driver's gate. With
+only that capacitor deleted from the extracted netlist, the same transient settled like the schematic. The trunks
+of vss, o1 and vdd are now placed first, so o1 runs between the supplies in every channel, with no coupling to sg
+and 1 fF to d1 (30 fF before). `signoff run signoff/bandgap.toml` at commit 6ce3f46 then gave 80.45 and 79.56
+degrees at typical and slow. The trimmed testbench at fast, whose point at -40 C and 3.0 V never settled on the
+earlier core (see Open findings), settled at all six points (`signoff sim signoff/satbias.toml trimmed --corner
+fast --samples 0` at commit 6ce3f46). On the earlier core, o1 and sg were three tracks apart, and the cause of that
+cycle stays untraced.
+
+**No operating point for the extracted core at the fast corner, with the diode-loaded OTA.** At ff, 125 C and
+3.6 V the settling transient of core_loop ends in the schematic's state (a and b at 0.574 V, iref 22.17 uA), but the
+operating point after it is not found. Newton's method stops with NaN in the npn13G2 self-heating limiter, gmin and
+source stepping fail, and ngspice's transient operating point either stopped with timestep too small in the
+detector's npn13G2 (xq4) or ran past the testbench's 4 minutes. The deck run by hand without a time limit had not
+finished after 25 minutes. ngspice's transient operating point starts from the state that source stepping left,
+not from the settled node voltages, whose `.ic` lines count only in a transient with `uic`. Whether it converges
+therefore depends on small changes of the netlist. With some groups of extracted coupling capacitors deleted by
+hand it converged in 11 to 124 s, and with other groups deleted it failed. The macro's bandgap_loop testbench
+converged through its transient operating point at fast (76.23 degrees). The same extraction gives 77.93 degrees
+at ff, 3.6 V and 110 C, where Newton converges directly, and 71.15 degrees at ff, 3.0 V and -40 C. The
+core_stability row stays without a figure at fast.
 
 ## Testbenches and co-simulation
 
