@@ -159,17 +159,17 @@ the design and the row or run that covers it.
      - CI time. The first cut's sign-off used about 6 CPU-hours, mostly in the comparator offset and trimmed
        benches.
      - major
-     - The offset bench finds the threshold with single strobes (10 times cheaper), the trimmed bench's search
-       runs at a looser tolerance and its points share one deck per temperature, and the start-up and ripple
-       benches take larger steps, with the same corners, samples and rows.
+     - The offset bench finds the threshold with single strobes (10 times cheaper), the trimmed bench's points
+       share one deck per temperature and power up with en high, the tester clock runs only during the search, and the start-up and ripple benches take larger steps, with
+       the same corners, samples and rows.
      - the CPU and wall time of ``.ci/run`` in the README, with a table for each bench
    * - 19
      - Supply ripple. 50 mV of ripple on vdd at 1 MHz moved every load current by about 22% peak to peak,
        because the OTA's Miller capacitor ties its output to the NMOS side, so the gate line does not follow
        vdd.
      - major
-     - Not fixed. A vdd-referred OTA (PMOS output stage, Miller capacitor to a vdd-referred first stage) was
-       tried twice: it brought 1 MHz to 1.5% but left 10.6% at 10 MHz, where the loop has no gain and the
-       gate line's wire load to vss pulls it, and it lost the start-up hold point at slow. The path and both
-       attempts are in the design notes, and the row stays on the pending list.
+     - The OTA's second stage drives two PMOS diodes on the gate line, with its compensation to vss, so the
+       gate line follows vdd at every frequency. The mirror's cascode line has 2.9 pF to vdd, the channel's
+       follower sink is an rppd strip instead of a copy of the gate line, and the gate line has 1 pF to vdd.
+       Two earlier vdd-referred OTAs and the third attempt are in the design notes.
      - supply_ripple (at most 2% peak to peak) at 10 kHz, 1 MHz and 10 MHz at every corner

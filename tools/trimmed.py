@@ -53,15 +53,14 @@ def search_deck(header, netlist, vdd_logic):
     bits = [f"meas tran bit{bit} find v(code{bit}) at=36u" for bit in range(5)]
     return "\n".join([
         *opening("satbias trim search", at_temperature(header, TRIM_TEMP), netlist),
-        # Loosen the tolerance for the search alone, because its decisions are 7.5 mV apart at iref and the
-        # latch's regeneration at each strobe costs most of the run.
-        ".option reltol=1e-3",
         '.include "logic_cosim.sp"',
         f"vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})",
         "vsupply vdd 0 pwl(0 0 1u 0 3u 3.3)",
         f"vclk clk_source 0 pulse(0 {vdd_logic} 8u 1n 1n 499n 1u)",
         f"vrst rst_source 0 pwl(0 0 4u 0 4.001u {vdd_logic})",
-        f"ven en_source 0 pwl(0 0 4u 0 4.001u {vdd_logic})",
+        # Power up with en high, because after a separate enable at 4 us an idle load npn13G2 stopped the search
+        # at typical with timestep too small.
+        f"ven en_source 0 {vdd_logic}",
         f"vstart start_source 0 pwl(0 0 10u 0 10.001u {vdd_logic} 12u {vdd_logic} 12.001u 0)",
         "vlow low 0 0",
         "xbuf_clk trim_clk clk_source vdd_logic 0 sg13g2_buf_1",

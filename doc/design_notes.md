@@ -157,7 +157,9 @@ one-unit replica alone gives about 10% of load-current sigma in its channel, and
 No row of the specification judges the loads under mismatch. A replica of several units at the load's current
 density, or a trimmed ratio for each channel, would be needed, and both change the plan.
 
-**Drawn core not settling at ff, -40 C and 3.0 V.** On the extracted core the trimmed bench gave no figure at
+**Drawn core not settling at ff, -40 C and 3.0 V (earlier core).** This held for the drawn core with the first
+second stage, and it no longer holds for the redrawn one (see the layout note on the core and kick relaxing). On
+the extracted core the trimmed bench gave no figure at
 the fast corner (`signoff sim signoff/satbias.toml trimmed --corner slow,fast --samples 0` at commit c594321),
 because at its first point (-40 C, 3.0 V, code 8) iref never settled. The core and its start-up
 kick cycle at about 1 MHz, with a and b swinging between 0.1 and 0.9 V and the kick turning on again in every
@@ -174,7 +176,8 @@ temperature sweep, so the reference and load rows stay open at fast. At slow, an
 **Wake-up settling on the extracted core.** With the drawn bandgap the wakeup bench settled in 1.343, 1.959 and
 1.298 us at typical, slow and fast, with peaks of 100.88, 100.49 and 101.91% (`signoff sim signoff/satbias.toml
 wakeup --samples 0` at commit c594321). With `--schematic` the same bench gave 1.219, 1.453 and 1.072 us, so
-the slow corner now keeps 2% of the row's 2 us.
+the slow corner now keeps 2% of the row's 2 us. That was the earlier core. With the diode-loaded second stage on
+the schematics the same bench settled in 1.186, 1.412 and 1.046 us (Supply rejection).
 
 ## Bandgap
 
@@ -620,6 +623,15 @@ clock now starts at 10 us and an sg13g2_and2_1 stops it once the search is over 
 once code 0 is loaded (45.7 us), before the code sweep. The function testbench also had its largest step set by
 the 10 ns print step, and now takes up to 100 ns. At typical this took the function run from 102 to 80 s with
 the same figures, and the trim_search run to 123 s.
+
+**Trim search at the looser tolerance.** The trimmed testbench's search ran at reltol=1e-3 to save time. On the
+redrawn core the clean-clone `.ci/run` of commit 6660d7e stopped it at typical with "timestep too small" in an idle
+load npn13G2 at 4.40 us, just after the enable, and with the macro powered up with en high instead, sample 14 of
+the 20 slow samples stopped at 32 us in the clock's level shifter (`signoff sim signoff/satbias.toml trimmed
+--corner slow --samples 20`). The search now runs at the sign-off's reltol=1e-4 with en high from power-up, as the
+points do. Each of the two changes alone met both rows at every corner in `signoff sim signoff/satbias.toml
+trimmed --corner typical,slow,fast --samples 0`, and the tighter tolerance costs about 50 s more for each of the
+23 runs.
 
 **Trimmed points.** A point deck spent 300 of its 990 time steps on the 1 us supply step from 3.0 to 3.6 V and
 410 on the enable. With the supply moving over 3 us and the macro powered up with en high (the core-ready gate
