@@ -47,7 +47,7 @@ code has been written back with code_load.
 ## Results
 
 The figures come from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
-FINALCOMMIT with an empty HOME, at the three corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss,
+e121e9f with an empty HOME, at the three corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss,
 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). Both runs ended SIGNOFF OPEN, with every failing item on the pending
 list. Every testbench of the macro simulates the bandgap from its extracted layout and the other blocks from
 their schematics with estimated wire loads (signoff prints such a mix as "on the schematic"). The table shortens
@@ -56,8 +56,8 @@ their schematics with estimated wire loads (signoff prints such a mix as "on the
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical and function, load current after power-up, search and enable | 0.94 to 1.06 mA | 1.0046 mA (0.9979 at least) | typical | met |
-| load_trimmed, load current after one trim, -40 to 125 C, 3.0 and 3.6 V | 0.94 to 1.06 mA | TRIMLOAD | TRIMLOADWHERE | met |
-| reference_trimmed, iref after one trim, extracted bandgap | 19.2 to 20.8 uA | TRIMREF | TRIMREFWHERE | met |
+| load_trimmed, load current after one trim, -40 to 125 C, 3.0 and 3.6 V | 0.94 to 1.06 mA | 0.9929 mA (up to 1.0051) | slow | met |
+| reference_trimmed, iref after one trim, extracted bandgap | 19.2 to 20.8 uA | 19.853 uA (up to 20.136) | slow | met |
 | wakeup_settling, to 2% after en | 2 us | 1.833 us | slow | met |
 | wakeup_overshoot | 105% | 100.17% | fast | met |
 | powerdown_current, vdd in power-down | 1 uA | 0.035 uA | fast | met |
@@ -96,10 +96,12 @@ The OTA's second stage returns its current through PMOS diodes on the gate line,
 every frequency, and every load moves by 0.02% peak to peak for 100 mV of ripple at 10 kHz and by 1.27% at most
 at 10 MHz. The three attempts at supply rejection are in the design notes.
 
-Under mismatch the load current spreads widely, although no row of the specification judges it there. In the 20
-mismatch samples of the trimmed bench at the slow corner of the same run, the load currents ran from MMLOAD,
+Under mismatch the load current spreads widely, although no row of the specification judges it there. In the 19 of
+20 mismatch samples of the trimmed bench at the slow corner of the same run that finished, the load currents ran
+from 0.787 to 1.305 mA,
 because the kit draws each npn13G2 unit's emitter area with a sigma of 10%, and the one-unit replica's
-error passes straight into its channel.
+error passes straight into its channel. In sample 17 the core was off at 125 C and 3.0 V, which is listed in
+`signoff/pending` (trimmed_hot_start).
 
 Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, and two of the four
 planted faults (the one that moves a figure of the model, and the one in the logic). The planted circuit fault
@@ -199,28 +201,30 @@ is on the pending list in `signoff/pending`.
 | `make crossed` | runs each block's shortest testbench at six crossed corners (outside CI), see the design notes |
 
 `make test` is the test command, and `.ci/run` installs what it needs (pytest and matplotlib from PyPI) and
-calls it. On this machine (8 cores) `.ci/run` on a clean clone of commit 889437d with an empty HOME took 2092 s of
-wall time and 194 CPU-minutes of user time (with 1.4 minutes of system time), as printed at its end. Other
-simulations shared the machine during part of that run. A second clean-clone run, of commit cdeb110 (the same
-circuits and testbenches, with a longer pending list), took 1825 s and 176 CPU-minutes and gave the same table. This misses the aim of 100 CPU-minutes and 20 minutes of
-wall time, so a machine with two cores would need about 100 minutes. The time of each testbench below is the
-span of its run folders' files added up over its runs, in the same run, so it counts waiting for a core as well.
+calls it. On this machine (8 cores) `.ci/run` on a clean clone of commit e121e9f with an empty HOME took 1335 s of
+wall time and 138 CPU-minutes of user time (with 0.8 minutes of system time), as printed at its end, and both
+configurations ended SIGNOFF OPEN. This misses the aim of 100 CPU-minutes and 20 minutes of wall time, so a
+machine with two cores would need about 70 minutes. The time of each testbench below is the span of its run
+folders' files added up over its runs, in the same run (the link to the compiled logic is timed by itself, not by
+its target).
 
 | Testbench | Runs | Time per run | Total |
 |---|---|---|---|
-| trimmed | 23 (3 corners, 20 slow samples) | 311 s | 119 min |
-| startup | 26 (2 ramps at 3 corners, 2 ramps x 10 slow samples) | 68 s | 30 min |
-| trim_search | 3 | 547 s | 27 min |
-| function | 3 | 445 s | 22 min |
-| comparator_offset | 90 (30 samples at 3 corners) | 11 s | 16 min |
-| ripple | 9 (3 frequencies at 3 corners) | 41 s | 6 min |
-| wakeup | 3 | 122 s | 6 min |
-| function_iref_open | 1 | 259 s | 4 min |
-| logic_flow | 1 | 235 s | 4 min |
-| bandgap_loop, channel_loop, logic_loss, powerdown, active | 13 | 32 to 56 s | 10 min |
+| trimmed | 23 (3 corners, 20 slow samples) | 176 s | 67 min |
+| startup | 26 (2 ramps at 3 corners, 2 ramps x 10 slow samples) | 31 s | 13 min |
+| trim_search | 3 | 194 s | 10 min |
+| comparator_offset | 90 (30 samples at 3 corners) | 6 s | 10 min |
+| function and function_iref_open | 4 | 132 s | 9 min |
+| bandgap_loop and channel_loop | 6 | 113 s | 11 min |
+| ripple | 9 (3 frequencies at 3 corners) | 31 s | 5 min |
+| wakeup, powerdown, logic_loss, active | 12 | 36 s | 7 min |
+| logic_flow | 1 | 116 s | 2 min |
 
-The co-simulated searches (trimmed, trim_search, function) take most of it, because the latch regenerates in a
-few hundred time steps at every strobe. The drawn core's configuration took about 2 minutes in the same run.
+The trimmed testbench takes half of it, because each of its runs makes a co-simulated search at the sign-off's
+tolerance and three point decks. The loop testbenches spend most of their time at the fast corner, where the
+operating point of the extracted core is found only by ngspice's transient fallback. The drawn core's
+configuration's testbench took 241 s of wall time, most of it in the fast core_loop run, which times out after 4
+minutes.
 
 | Folder | Contents |
 |---|---|

@@ -5,7 +5,7 @@ trimmed bandgap reference. One trim at 27 C and 3.3 V holds every load current w
 from 3.0 to 3.6 V. Power-down pulls every base to vss and draws under 1 uA from vdd, and after enable every load
 current settles within 2 us.
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of commit FINALCOMMIT, in
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of commit e121e9f, in
 ngspice 45 with the SG13G2 models. Every testbench of the macro simulates the bandgap from its extracted layout
 and the other blocks from their schematics, with estimated wire loads.
 
@@ -28,8 +28,8 @@ taken at -40, 27 and 125 C and at 3.0 and 3.6 V within each corner's process.
 
 | Parameter | Condition | Min | Max | Limit | Unit |
 |---|---|---|---|---|---|
-| Load collector current, after trim | every corner, -40 to 125 C, 3.0 to 3.6 V | TRIMLOADMIN | TRIMLOADMAX | 0.94 to 1.06 | mA |
-| Reference current iref, after trim | the same points, extracted bandgap | TRIMREFMIN | TRIMREFMAX | 19.2 to 20.8 | uA |
+| Load collector current, after trim | every corner, -40 to 125 C, 3.0 to 3.6 V | 0.993 | 1.005 | 0.94 to 1.06 | mA |
+| Reference current iref, after trim | the same points, extracted bandgap | 19.85 | 20.14 | 19.2 to 20.8 | uA |
 | Load collector current, after power-up and search | every corner, at its own conditions | 0.998 | 1.005 | 0.94 to 1.06 | mA |
 | Found trim code | typical, slow, fast | 8 | 23 | 0 to 31 | |
 | Trim search against the best code | 27 C, 3.3 V, every corner | 0 | 0 | at most 1 | LSB |
@@ -67,9 +67,9 @@ diodes on that line, the mirror's cascode line is decoupled to vdd and each chan
 resistor. The mirror's gate and cascode lines and the top-level imaster route are assumed to run between vdd
 shields, so their wire loads are taken to vdd.
 
-Under mismatch at the slow corner, which no row judges for the loads, the trimmed load currents of 20 samples
-ran from MMLOAD in the same run, because the kit gives each npn13G2 unit an emitter-area sigma of 10%
-and each channel has a one-unit replica. The trimmed reference of the same samples ran from MMREF, MMREFNOTE
+Under mismatch at the slow corner, which no row judges for the loads, the trimmed load currents of the 19 of 20 samples
+that finished ran from 0.787 to 1.305 mA in the same run, because the kit gives each npn13G2 unit an emitter-area sigma of 10%
+and each channel has a one-unit replica. The trimmed reference of the same samples ran from 19.36 to 20.44 uA in the 19 samples that finished, so the stretch row of 19.6 to 20.4 uA under mismatch is missed by two samples. In sample 17 the core was off (iref 0.13 nA) at 125 C and 3.0 V, after its -40 and 27 C points had settled, so that sample gave no figure. That is the slow process at the hot end, which is not a sign-off corner, and the failure is on the pending list.
 
 ## Power sequencing
 

@@ -157,6 +157,13 @@ one-unit replica alone gives about 10% of load-current sigma in its channel, and
 No row of the specification judges the loads under mismatch. A replica of several units at the load's current
 density, or a trimmed ratio for each channel, would be needed, and both change the plan.
 
+**Core off at 125 C in one slow mismatch sample.** In the clean-clone `.ci/run` of commit e121e9f, sample 17 of the
+trimmed testbench at the slow corner found code 20 and settled at -40 and 27 C, but in its 125 C deck iref read
+0.13 nA in both windows at 3.0 V, so the core stayed in its zero state on the power-up with en high, and the
+sample gave no figure. The slow process at 125 C is not a sign-off corner, and the startup testbench's mismatch
+samples run at -40 C only. The cause was not traced in that run, and the case stays on the pending list as
+trimmed_hot_start.
+
 **Drawn core not settling at ff, -40 C and 3.0 V (earlier core).** This held for the drawn core with the first
 second stage, and it no longer holds for the redrawn one (see the layout note on the core and kick relaxing). On
 the extracted core the trimmed bench gave no figure at
@@ -631,7 +638,8 @@ the 20 slow samples stopped at 32 us in the clock's level shifter (`signoff sim 
 --corner slow --samples 20`). The search now runs at the sign-off's reltol=1e-4 with en high from power-up, as the
 points do. Each of the two changes alone met both rows at every corner in `signoff sim signoff/satbias.toml
 trimmed --corner typical,slow,fast --samples 0`, and the tighter tolerance costs about 50 s more for each of the
-23 runs.
+23 runs. Together, in the clean-clone `.ci/run` of commit e121e9f, they met both rows at every corner, and every
+search of the 20 slow samples finished.
 
 **Trimmed points.** A point deck spent 300 of its 990 time steps on the 1 us supply step from 3.0 to 3.6 V and
 410 on the enable. With the supply moving over 3 us and the macro powered up with en high (the core-ready gate
