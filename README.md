@@ -100,7 +100,7 @@ Under mismatch the load current spreads widely, although no row of the specifica
 20 mismatch samples of the trimmed bench at the slow corner of the same run that finished, the load currents ran
 from 0.787 to 1.305 mA,
 because the kit draws each npn13G2 unit's emitter area with a sigma of 10%, and the one-unit replica's
-error passes straight into its channel. In sample 17 the core was off at 125 C and 3.0 V, which is listed in
+error passes straight into its channel. In sample 17 iref was off at 125 C and 3.0 V, which is listed in
 `signoff/pending` (trimmed_hot_start).
 
 Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, and two of the four

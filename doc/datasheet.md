@@ -69,7 +69,11 @@ shields, so their wire loads are taken to vdd.
 
 Under mismatch at the slow corner, which no row judges for the loads, the trimmed load currents of the 19 of 20 samples
 that finished ran from 0.787 to 1.305 mA in the same run, because the kit gives each npn13G2 unit an emitter-area sigma of 10%
-and each channel has a one-unit replica. The trimmed reference of the same samples ran from 19.36 to 20.44 uA in the 19 samples that finished, so the stretch row of 19.6 to 20.4 uA under mismatch is missed by two samples. In sample 17 the core was off (iref 0.13 nA) at 125 C and 3.0 V, after its -40 and 27 C points had settled, so that sample gave no figure. That is the slow process at the hot end, which is not a sign-off corner, and the failure is on the pending list.
+and each channel has a one-unit replica. The trimmed reference of the same samples ran from
+19.36 to 20.44 uA in the 19 samples that finished, so the stretch row of 19.6 to 20.4 uA under mismatch is missed
+by two samples. In sample 17 iref read 0.13 nA at 125 C and 3.0 V, while its -40 and 27 C points had settled, so
+that sample gave no figure. That is the slow process at the hot end, which is not a sign-off corner, and the case
+is on the pending list.
 
 ## Power sequencing
 

@@ -159,7 +159,7 @@ density, or a trimmed ratio for each channel, would be needed, and both change t
 
 **Core off at 125 C in one slow mismatch sample.** In the clean-clone `.ci/run` of commit e121e9f, sample 17 of the
 trimmed testbench at the slow corner found code 20 and settled at -40 and 27 C, but in its 125 C deck iref read
-0.13 nA in both windows at 3.0 V, so the core stayed in its zero state on the power-up with en high, and the
+0.13 nA in both windows at 3.0 V after the power-up with en high, so no reference current reached the pin, and the
 sample gave no figure. The slow process at 125 C is not a sign-off corner, and the startup testbench's mismatch
 samples run at -40 C only. The cause was not traced in that run, and the case stays on the pending list as
 trimmed_hot_start.
