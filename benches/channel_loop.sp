@@ -28,9 +28,10 @@ xloads base_lna base_mixer base_lo base_pa 0 four_loads
 * Settle from power-up, then solve the operating point from that state
 * A DC solve of the whole macro from scratch fails in the HBT self-heating, so the settled node voltages of a power-up
 * transient seed Newton as nodesets. At 125 C the kit's npn13G2 fails Newton's first steps whatever the start,
-* so the same voltages are also initial conditions of ngspice's transient operating point, with the supplies
-* held at their DC values. gmin and source stepping stay on before it, because gmin stepping still converges on
-* the schematic, and a transient operating point straight after a failed Newton solve stops with timestep too small.
+* so ngspice's transient operating point follows, with the supplies held at their DC values and the voltages
+* also as .ic lines (the design notes say where it starts). gmin and source stepping stay on before it, because
+* gmin stepping still converges on the schematic, and the transient operating point alone stopped with timestep
+* too small.
 tran 10n 15u 0 100n uic
 wrnodev settled.ic
 shell 'sed -e "/^\.control/,/^\.endc/d" -e "/^vsupply /s/ pwl(.*//" -e "/^vlogic /s/ pwl(.*//" run.sp | grep -v -x -F .end > loop_op.sp'

@@ -154,10 +154,7 @@ def read_points(log_text):
 
 def elements(text, name):
     """Lower-case element names of one subcircuit in a netlist."""
-    body = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?$(.*?)^\.ends", text)
-    if not body:
-        raise measure.MeasureError(f"the netlist holds no {name}")
-    return {line.split()[0].lower() for line in body[1].splitlines() if line.strip() and line.strip()[0] not in "*+."}
+    return {words[0].lower() for words in measure.subcircuit_lines(text, name)}
 
 
 def bandgap_origin(netlist_text):

@@ -157,6 +157,18 @@ one-unit replica alone gives about 10% of load-current sigma in its channel, and
 No row of the specification judges the loads under mismatch. A replica of several units at the load's current
 density, or a trimmed ratio for each channel, would be needed, and both change the plan.
 
+**Start-up sample stopped on the earlier drawn core.** The clean-clone `.ci/run` of commit ab7d63e, with the drawn
+core of the first second stage, ended SIGNOFF FAIL because sample 9 of the slow start-up on the 1 ms ramp stopped
+with "timestep too small" in a load npn13G2 at 440 us, while vdd was under 1.2 V, so startup_mismatch had no value
+for it. This is the cold-load trap that stopped three of the 50 samples of `make startup-mismatch`. On the present
+circuits the same ten samples all finished (`signoff sim signoff/satbias.toml startup --corner slow --at
+ramp_time=1e-3 --samples 10`, 17.46 to 19.95 uA), and so did the twenty of the clean-clone run of e121e9f. No fix
+was made for the trap itself, so a later netlist can meet it again.
+
+**Supply ripple in the clean-clone run.** On the extracted core, with the gate line's 1 pF beside the bandgap, the
+clean-clone `.ci/run` of commit e121e9f gave 0.022 to 0.027% at 10 kHz, 0.90 to 1.05% at 1 MHz and 0.93 to 1.27%
+at 10 MHz, against the schematic figures of the Supply rejection table.
+
 **Core off at 125 C in one slow mismatch sample.** In the clean-clone `.ci/run` of commit e121e9f, sample 17 of the
 trimmed testbench at the slow corner found code 20 and settled at -40 and 27 C, but in its 125 C deck iref read
 0.13 nA in both windows at 3.0 V after the power-up with en high, so no reference current reached the pin, and the
