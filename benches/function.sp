@@ -11,16 +11,16 @@ vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})
 vsupply vdd 0 pwl(0 0 2u 0 5u {vdd})
 
 * Pin sources with 1 ns edges
-vclk clk_source 0 pulse(0 {vdd_logic} 10u 1n 1n 499n 1u)
-vclk_on clk_on 0 pwl(0 0 9u 0 9.001u {vdd_logic} 39.7u {vdd_logic} 39.701u 0)
+* The tester clock gives only the 24 cycles from the start's synchroniser to trim_done, because each edge
+* costs the run about 50 time steps.
+vclk clk_source 0 pulse(0 {vdd_logic} 13u 1n 1n 499n 1u 24)
 vrst rst_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})
 ven en_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})
 vstart start_source 0 pwl(0 0 12u 0 12.001u {vdd_logic} 14u {vdd_logic} 14.001u 0)
 vlow low 0 0
 
 * Pin drivers on vdd_logic
-* Stop the tester clock once the search is over, because each edge costs the run about 40 time steps
-xgate_clk trim_clk clk_source clk_on vdd_logic 0 sg13g2_and2_1
+xbuf_clk trim_clk clk_source vdd_logic 0 sg13g2_buf_1
 xbuf_rst rst_n rst_source vdd_logic 0 sg13g2_buf_1
 xbuf_en en en_source vdd_logic 0 sg13g2_buf_1
 xbuf_start trim_start start_source vdd_logic 0 sg13g2_buf_1

@@ -18,7 +18,8 @@ vtrim_source vtrim_pin 0 0.6
 xtester iref vtrim vtrim_pin 0 tester
 xloads base_lna base_mixer base_lo base_pa 0 four_loads
 
-.tran 10n {ramp_time + 30u} 0 {ramp_time / 1000 + 20n} uic
+* Scale the largest step with the ramp, 100 ns at least
+.tran 10n {ramp_time + 30u} 0 {ramp_time / 500 + 100n} uic
 
 .control
 * Find the kick and branch devices by the nets that their channels join

@@ -56,7 +56,8 @@ def search_deck(header, netlist, vdd_logic):
         '.include "logic_cosim.sp"',
         f"vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})",
         "vsupply vdd 0 pwl(0 0 1u 0 3u 3.3)",
-        f"vclk clk_source 0 pulse(0 {vdd_logic} 8u 1n 1n 499n 1u)",
+        # Clock only the 24 cycles from the start's synchroniser to trim_done, because each edge costs about 50 steps
+        f"vclk clk_source 0 pulse(0 {vdd_logic} 11u 1n 1n 499n 1u 24)",
         f"vrst rst_source 0 pwl(0 0 4u 0 4.001u {vdd_logic})",
         # Power up with en high, because after a separate enable at 4 us an idle load npn13G2 stopped the search
         # at typical with timestep too small.
