@@ -4,6 +4,9 @@
 
 .param vdd=3.3 vdd_logic=1.2
 .option trtol=1
+* Hand the nodesets of each npn13G2's terminals on to its internal nodes. Without them Newton's first step
+* puts the internal nodes far off, and at 125 C the self-heating limiter then stops with NaN.
+.option copynodesets
 
 vlogic vdd_logic 0 dc {vdd_logic} pwl(0 0 1u {vdd_logic})
 vsupply vdd 0 dc {vdd} pwl(0 0 1u 0 3u {vdd})
@@ -26,20 +29,15 @@ xloads base_lna base_mixer base_lo base_pa 0 four_loads
 
 .control
 * Settle from power-up, then solve the operating point from that state
-* A DC solve of the whole macro from scratch fails in the HBT self-heating, so the settled node voltages of a power-up
-* transient seed Newton as nodesets. At 125 C the kit's npn13G2 fails Newton's first steps whatever the start,
-* so ngspice's transient operating point follows, with the supplies held at their DC values and the voltages
-* also as .ic lines (the design notes say where it starts). gmin and source stepping stay on before it, because
-* gmin stepping still converges on the schematic, and the transient operating point alone stopped with timestep
-* too small.
+* The settled node voltages seed Newton as nodesets, in a re-read deck whose supplies hold their DC
+* values. An npn13G2 base that is not tied to its collector gets no nodeset, because at 125 C Newton
+* stalls in a unit that starts with base and collector both held.
 tran 10n 15u 0 100n uic
 wrnodev settled.ic
 shell 'sed -e "/^\.control/,/^\.endc/d" -e "/^vsupply /s/ pwl(.*//" -e "/^vlogic /s/ pwl(.*//" run.sp | grep -v -x -F .end > loop_op.sp'
-shell 'sed -e "s/^\.ic /.nodeset /" settled.ic >> loop_op.sp'
-shell 'cat settled.ic >> loop_op.sp'
+shell 'python3 $ROOT/tools/measure.py nodesets settled.ic --netlist cells.spice --netlist run.sp >> loop_op.sp || echo Error: no nodesets from the settled state'
 shell 'echo .end >> loop_op.sp'
 source loop_op.sp
-optran 1 1 1 100n 10u 0
 op
 let iref_ua = v(iref) / 30k * 1e6
 print iref_ua

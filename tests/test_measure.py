@@ -266,3 +266,82 @@ def test_devices_refuse_missing_cell_device_or_repeated_name():
         measure.channel_devices(NETLIST.replace("X12 b", "X3 b"), "bandgap", "pgate", [("vdd", "a"), ("vdd", "b")])
     with pytest.raises(measure.MeasureError):
         measure.channel_devices("* empty\n.subckt bandgap vdd\n", "bandgap", "pgate", [("vdd", "a")])
+
+
+# Nodesets from a settled transient
+
+CELLS = """* cells
+.subckt core vdd vss out
+Xq1 a a vss vss npn13g2 nx=1
+Xq2 c c vss vss npn13G2 nx=1
+X5 out a vdd vdd sg13_hv_pmos w=1u l=1u
+.ends core
+.subckt channel vdd vss x base
+xqrep coll rbase vss vss npn13G2 nx=1 $ replica
+xrbase source rbase vss rppd w=1u l=7.5u
+xrout source
++ base vss rppd w=1u l=7.5u
+xdiode d d vss vss npn13G2 nx=1
+.ends channel
+"""
+
+DECK = """* bench
+.include cells.spice
+.subckt unit collector base vss
+xq1 collector base vss vss npn13G2 Nx=1
+.ends unit
+.subckt channel vdd vss x base
+xwrong x x vss vss npn13G2 nx=1
+.ends channel
+xdut vdd 0 out core
+xlna vdd 0 x_lna base_lna channel
+xload coll base_lna 0 unit
+xtied tied tied 0 unit
+vc coll 0 1.5
+.control
+xfake p q 0 0 npn13G2
+.endc
+.end
+"""
+
+SETTLED = """* Intermediate Transient Solution
+.ic v(vdd) = 3.6
+.ic v(out) = 1.2
+.ic v(xdut.a) = 0.57
+.ic v(xdut.c) = 0.5
+.ic v(xlna.coll) = 1.51
+.ic v(xlna.rbase) = 0.68
+.ic v(base_lna) = 0.683
+.ic v(xload.xq1.t) = 1.9
+.ic v(coll) = 1.5
+"""
+
+
+def test_free_bases_follow_the_hierarchy():
+    assert measure.free_bases([CELLS, DECK]) == ["xlna.rbase", "base_lna"]
+
+
+def test_free_bases_keep_the_first_definition_in_either_order():
+    assert measure.free_bases([CELLS, DECK]) == ["xlna.rbase", "base_lna"]
+    assert measure.free_bases([DECK, CELLS]) == ["base_lna"]
+
+
+def test_nodesets_leave_out_free_bases_only():
+    lines = measure.nodesets(SETTLED, [CELLS, DECK])
+    assert len(lines) == 7
+    assert ".nodeset v(xdut.a) = 0.57" in lines
+    assert ".nodeset v(xload.xq1.t) = 1.9" in lines
+    assert not any("rbase" in line or "base_lna" in line for line in lines)
+
+
+def test_nodesets_refuse_missing_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.nodesets("* Intermediate Transient Solution\n", [CELLS, DECK])
+    with pytest.raises(measure.MeasureError):
+        measure.nodesets(SETTLED.replace("v(base_lna)", "v(base_mixer)"), [CELLS, DECK])
+    with pytest.raises(measure.MeasureError):
+        measure.nodesets(SETTLED.replace("= 0.57", "= nan"), [CELLS, DECK])
+    with pytest.raises(measure.MeasureError):
+        measure.free_bases([CELLS.replace(".ends channel", ""), DECK])
+    with pytest.raises(measure.MeasureError):
+        measure.free_bases([CELLS, DECK.replace("xload coll base_lna 0 unit", "xload coll base_lna unit")])

@@ -215,9 +215,97 @@ def current_vectors(text, cell, instance, gate, channels):
     return [f"@n.{instance.lower()}.{name}.n{model}[ids]" for name, model in channel_devices(text, cell, gate, channels)]
 
 
+# Nodesets from a settled transient
+
+def netlist_hierarchy(texts):
+    """(subcircuits as name: (ports, element lines), top-level element lines) of netlist texts.
+
+    The first definition of a subcircuit wins, as in ngspice, so pass the files in the order the deck reads them.
+    """
+    subcircuits, top = {}, []
+    for text in texts:
+        joined = re.sub(r"\n\+", " ", text)
+        joined = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", joined)
+        current = None
+        for line in joined.splitlines():
+            words = re.sub(r"\s\$.*", "", line).split()
+            if not words or words[0][0] == "*":
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                if len(words) < 2:
+                    raise MeasureError("a .subckt line names no subcircuit")
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+                current = (words[1].lower(), ports, [])
+            elif keyword == ".ends":
+                if current is None:
+                    raise MeasureError(".ends without .subckt")
+                subcircuits.setdefault(current[0], (current[1], current[2]))
+                current = None
+            elif keyword[0] != ".":
+                (current[2] if current else top).append(words)
+        if current is not None:
+            raise MeasureError(f"the subcircuit {current[0]} has no .ends")
+    return subcircuits, top
+
+
+def instance_nodes(words):
+    """(nodes, subcircuit) of an instance line: the subcircuit is the last word before the first parameter."""
+    plain = [word for word in words[1:] if "=" not in word]
+    if len(plain) < 2:
+        raise MeasureError(f"the instance {words[0]} names no nodes")
+    return [word.lower() for word in plain[:-1]], plain[-1].lower()
+
+
+def free_bases(texts):
+    """Hierarchical names of the npn13G2 bases that are not tied to their own collector."""
+    subcircuits, top = netlist_hierarchy(texts)
+    found = []
+
+    def walk(lines, prefix, nets, depth):
+        if depth > 20:
+            raise MeasureError("the subcircuits nest more than 20 deep")
+        for words in lines:
+            if not words[0].lower().startswith("x"):
+                continue
+            nodes, cell = instance_nodes(words)
+            full = [nets.get(node, prefix + node) for node in nodes]
+            if cell.startswith("npn13g2"):
+                if len(full) < 3:
+                    raise MeasureError(f"the npn13G2 {prefix}{words[0].lower()} has fewer than three nodes")
+                if full[1] != full[0] and full[1] != "0":
+                    found.append(full[1])
+            elif cell in subcircuits:
+                ports, body = subcircuits[cell]
+                if len(ports) != len(full):
+                    raise MeasureError(f"{prefix}{words[0].lower()} gives {len(full)} nodes to {cell}, which has {len(ports)}")
+                walk(body, f"{prefix}{words[0].lower()}.", {"0": "0", **dict(zip(ports, full))}, depth + 1)
+
+    walk(top, "", {"0": "0"}, 0)
+    return list(dict.fromkeys(found))
+
+
+def nodesets(settled, texts):
+    """The .ic lines of a settled state as .nodeset lines, leaving out the bases that free_bases lists.
+
+    Newton at 125 C stalls in an npn13G2 whose base and collector both start held, so such a base starts free.
+    """
+    lines = re.findall(rf"(?m)^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", settled)
+    if not lines:
+        raise MeasureError("the settled state holds no .ic line")
+    for node, value in lines:
+        if not re.fullmatch(NUMBER, value):
+            raise MeasureError(f"the settled voltage of {node} is {value}")
+    free = set(free_bases(texts))
+    missing = sorted(free - {node.lower() for node, _ in lines})
+    if missing:
+        raise MeasureError(f"the settled state has no node {missing[0]}")
+    return [f".nodeset v({node}) = {value}" for node, value in lines if node.lower() not in free]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["best-code", "wakeup", "loop", "soa", "devices"])
+    parser.add_argument("what", choices=["best-code", "wakeup", "loop", "soa", "devices", "nodesets"])
     parser.add_argument("path")
     parser.add_argument("--log", help="run log whose iref_ua shows that the bandgap conducts")
     parser.add_argument("--min-iref", type=float, default=10, help="least iref_ua of a conducting bandgap")
@@ -226,6 +314,7 @@ def main():
     parser.add_argument("--instance", help="hierarchical name of that subcircuit in the deck, for devices")
     parser.add_argument("--gate", help="gate net of the devices, for devices")
     parser.add_argument("--channel", nargs=2, action="append", metavar="NET", help="two nets that a device's channel joins, for devices")
+    parser.add_argument("--netlist", action="append", help="netlist file, in the order the deck reads them, for nodesets")
     args = parser.parse_args()
     try:
         if args.log:
@@ -245,6 +334,11 @@ def main():
                 raise MeasureError("devices needs --cell, --instance, --gate and --channel")
             text = Path(args.path).read_text()
             print(" ".join(current_vectors(text, args.cell, args.instance, args.gate, args.channel)))
+        elif args.what == "nodesets":
+            if not args.netlist:
+                raise MeasureError("nodesets needs --netlist")
+            texts = [Path(name).read_text() for name in args.netlist]
+            print("\n".join(nodesets(Path(args.path).read_text(), texts)))
         elif args.what == "soa":
             if not args.deck:
                 raise MeasureError("soa needs --deck")
