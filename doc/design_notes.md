@@ -307,20 +307,21 @@ failed in Newton, gmin stepping, source stepping and the transient fallback. Nod
 thermal node, and explicit transient ramps of 1 us and 10 us (`optran`), did not help. The cause is the kit's
 npn13G2 at high temperature, not the layout. In ngspice 45 at the hbt_bcs corner, a lone diode-connected unit at
 10 uA fails Newton's first iterations with NaN in its self-heating limiter from 80 C up. The bandgap core alone
-fails Newton at 120 and 125 C even from its own converged solution as nodesets, and converges at 110 C, or at
-125 C with only its HBTs set 15 degrees cooler (`dtemp`). The schematic passed only through dynamic gmin stepping,
-and on the extracted netlist gmin stepping succeeded or failed with changes that leave the circuit as it is (the
-input pair as 16 single fingers, a shunt of 1e9 or 1e15 ohm on every node). Once converged, both netlists give
+fails Newton at 120 and 125 C even from its own converged solution as nodesets (without `copynodesets`, see the
+last note of this section), and converges at 110 C, or at 125 C with only its HBTs set 15 degrees cooler
+(`dtemp`). The schematic passed only through dynamic gmin stepping, and on the extracted netlist gmin stepping
+succeeded or failed with changes that leave the circuit as it is (the input pair as 16 single fingers, a shunt of
+1e9 or 1e15 ohm on every node). Once converged, both netlists give
 the same core current to five digits at every corner. ngspice's transient fallback then held each supply at its
 PWL value at time zero, 0 V, so it ended with the core off (iref 0.0003 uA).
 
-The loop benches now drop the supplies' PWL in the re-read deck and give the settled node voltages both as
+The loop benches then dropped the supplies' PWL in the re-read deck and gave the settled node voltages both as
 nodesets and as initial conditions, with ngspice's whole chain kept (`optran 1 1 1 100n 10u 0`). Newton still
-converges directly at typical and slow, and the schematic at fast still converges in gmin stepping. Where gmin
-and source stepping fail too, the transient operating point starts from the settled state at constant supplies
-and stays there. It has to come after source stepping, because a transient operating point straight after the
-failed Newton stopped with timestep too small, and with only source stepping ahead of it the schematic of the
-whole macro at fast stopped the same way in Q1. `signoff sim ... --samples 0` at commit aff7463 then gave:
+converged directly at typical and slow, and the schematic at fast still converged in gmin stepping. Where gmin
+and source stepping failed too, the transient operating point finished the solve at constant supplies. It had to
+come after source stepping, because a transient operating point straight after the failed Newton stopped with
+timestep too small, and with only source stepping ahead of it the schematic of the whole macro at fast stopped
+the same way in Q1. `signoff sim ... --samples 0` at commit aff7463 then gave:
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
@@ -383,6 +384,52 @@ bandgap_loop testbench failed in gmin and source stepping at typical, and ngspic
 finished after 3 minutes. With the vdd-referred OTA, a `.nodeset` of every named node, taken from a 20 us transient
 from a supply ramp at each corner, made it converge directly at typical and slow. At fast the direct iteration still
 failed with a NaN in the HBT self-heating limiter, and the transient fallback converged in about 3 minutes.
+
+**Operating point at the fast corner found by Newton.** Two things stopped Newton at 125 C, and neither is in the
+layout. ngspice starts the internal nodes of each npn13G2 from its own junction guess rather than from the
+nodesets, and at 125 C that guess heats the unit until its self-heating limiter gets NaN. `.option copynodesets`
+hands the nodesets of a unit's collector, base, emitter and substrate on to its matching internal nodes, and with it
+the extracted core alone converges directly at all three corners. In the macro's loop benches Newton then stalled
+without NaN (too many iterations) in the channels' replica and load units, whose base and collector both started
+held, by nodesets or by the 1.5 V collector source. A deck of one unit with a forced collector current of 100 uA and
+its base driven from its collector stalls the same way at hbt_bcs and 125 C, also with self-heating off. It
+converges at 27 and 80 C, and at 125 C once either the base or the collector has no nodeset. `tools/measure.py
+nodesets` now turns the settled node voltages into nodesets and leaves out the base of every npn13G2 that is not
+tied to its collector, which it finds by net through the deck's subcircuits. The diode-connected units of the core
+keep theirs. The `.ic` lines, which a DC solve does not use, are gone, and ngspice's default fallbacks stay behind
+Newton, although none of the runs below reached them.
+
+These were tried first, by hand with ngspice on copies of the fast run folders of core_loop and bandgap_loop
+(decks of commit 7101ce2 with their control blocks changed), and were not kept:
+
+| Attempt | Result |
+|---|---|
+| Transient operating point alone (`optran 0 0 0`), from zero with the supplies at their DC values | core_loop stopped with timestep too small in xq4 after 117 s |
+| The same with `optran`'s supply ramp | NaN in core_loop, and for a lone unit at 10 uA with the ramp as long as the transient |
+| Supplies through an RC into ideal followers, 20 us transient operating point from zero | converged at every corner (core_loop 73.35 degrees at fast in 11 s), but core_loop at typical read 74.51 degrees against Newton's 74.37, because a slow node had not settled; 400 us gave 74.37, and channel_loop at slow with 10 us steps stopped with NaN and timestep too small in xq4 |
+| Newton, then source stepping, then the transient operating point | 46 s for one operating point of bandgap_loop at fast |
+| `copynodesets` with dynamic gmin stepping, bandgap_loop at fast | NaN at a gmin of 5e-5 |
+
+`signoff run signoff/bandgap.toml` and `signoff sim signoff/satbias.toml bandgap_loop channel_loop --corner
+typical,slow,fast -j 2 --samples 0 --out build/signoff/loops` at commit 3d79e91 gave these phase margins, with the
+unity-gain frequency and the run's wall time:
+
+| Bench | typical | slow | fast |
+|---|---|---|---|
+| core_loop, extracted core | 74.37 degrees, 3.14 MHz, 7 s | 73.46 degrees, 4.04 MHz, 12 s | 73.31 degrees, 2.27 MHz, 7 s |
+| bandgap_loop | 74.08 degrees, 3.11 MHz, 17 s | 73.30 degrees, 3.99 MHz, 22 s | 73.02 degrees, 2.26 MHz, 15 s |
+| channel_loop | 90.08 degrees, 110.5 MHz, 17 s | 89.59 degrees, 113.9 MHz, 23 s | 90.60 degrees, 102 MHz, 18 s |
+
+The typical and slow figures are unchanged. The same `signoff sim` on the benches of commit 7101ce2 (`--corner
+typical,slow --out build/signoff/loops_before`) gave the same four macro figures in 20 to 27 s a run, and the
+clean-clone run of commit e121e9f gave the same two core_loop figures. At fast the transient fallback had
+given 73.04 and 90.64 degrees in about 285 s a run (the same command at fast on those benches with only
+`copynodesets` added), so Newton's solution moves them by 0.02 and 0.04 degrees, and
+the core current at fast (22.168 uA in core_loop) is that of the transient operating point. The `signoff run` took
+18 s and ended SIGNOFF PASS, so core_stability left the pending list, and the testbench's limit is now 1 minute (2
+for the two macro benches). On the benches of the same commit, `signoff sim benches/crossed/crossed.toml
+bandgap_loop channel_loop -j 2 --samples 0` converged at all six crossed corners, at ff_wcs through dynamic gmin
+stepping after Newton failed (32 s a run).
 
 ## Supply rejection
 
@@ -529,7 +576,8 @@ therefore depends on small changes of the netlist. With some groups of extracted
 hand it converged in 11 to 124 s, and with other groups deleted it failed. The macro's bandgap_loop testbench
 converged through its transient operating point at fast (76.23 degrees). The same extraction gives 77.93 degrees
 at ff, 3.6 V and 110 C, where Newton converges directly, and 71.15 degrees at ff, 3.0 V and -40 C. The
-core_stability row stays without a figure at fast.
+core_stability row had no figure at fast until the fix in Bandgap layout (Operating point at the fast corner found by
+Newton).
 
 ## Testbenches and co-simulation
 
