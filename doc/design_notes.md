@@ -426,8 +426,8 @@ clean-clone run of commit e121e9f gave the same two core_loop figures. At fast t
 given 73.04 and 90.64 degrees in about 285 s a run (the same command at fast on those benches with only
 `copynodesets` added), so Newton's solution moves them by 0.02 and 0.04 degrees, and
 the core current at fast (22.168 uA in core_loop) is that of the transient operating point. The `signoff run` took
-18 s and ended SIGNOFF PASS, so core_stability left the pending list, and the testbench's limit is now 1 minute (2
-for the two macro benches). On the benches of the same commit, `signoff sim benches/crossed/crossed.toml
+18 s and ended SIGNOFF PASS, so core_stability left the pending list, and the loop testbenches run under
+signoff's default time limit again. On the benches of the same commit, `signoff sim benches/crossed/crossed.toml
 bandgap_loop channel_loop -j 2 --samples 0` converged at all six crossed corners, at ff_wcs through dynamic gmin
 stepping after Newton failed (32 s a run).
 
