@@ -2,7 +2,7 @@
 .subckt core_ready vdd vss en en_b pgate ready ready_b
 
 * divide the supply while enabled
-* The tap is 0.357 of vdd, and 0.377 once ready, so ready rises at about 2.7 to 2.85 V and falls 5% lower.
+* The tap is 0.357 of vdd, and 0.377 once ready, so ready rises at about 2.5 to 2.6 V and falls 5% lower.
 xdivider_sw divider_top en_b vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch
 xdivider_hyst divider_top divider_mid vss rppd w=0.5u l=40u $ 21 kohm
 xhyst_sw divider_mid ready_b divider_top vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts the hysteresis strip once ready
@@ -12,8 +12,11 @@ xdivider_bottom tap vss vss rppd w=0.5u l=45.5u b=5 $ 143 kohm
 * reference from the core current
 * A unit copy of the core current through rppd gives the bandgap voltage scaled by R over R2, so the
 * threshold holds over process, and a core that surges above its final current also holds ready low.
+* R is sized for a release more than 4 sigma under 3.0 V at ss and 125 C, because the release follows the
+* untrimmed core current. It spreads by 2.9% (one sigma) there under mismatch and rises 4% from -40 to 125 C
+* with the rppd TC.
 xref_src reference pgate vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ unit copy, gm/ID 6 at L 2u
-xref_r reference vss vss rppd w=0.5u l=47.5u b=3 $ 100 kohm, 1.0 V at 10 uA
+xref_r reference vss vss rppd w=0.5u l=43.2u b=3 $ 89 kohm, 0.89 V at 10 uA
 
 * compare
 xtail tail pgate vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ unit, 10 uA
