@@ -126,6 +126,65 @@ unit copy of the core current through rppd, which is the bandgap voltage scaled 
 hysteresis keeps it from chattering. In `wakeup` runs with the supply stepped, it releases between 2.75 and
 2.85 V at fast and between 2.6 and 2.75 V at slow, and every supply ramp peaks under 102.2%.
 
+**Core-ready held low at 3.0 V and 125 C under mismatch.** In sample 17 of the trimmed testbench at the slow corner
+(clean-clone `.ci/run` of commits e121e9f and 7101ce2), the 125 C point deck read 0.13 nA of iref in both windows
+at 3.0 V and 20.419 uA after vdd moved to 3.6 V, while its -40 and 27 C decks settled. The core itself had started.
+The same deck, run by hand from the kept run folder with the nodes of the core and the gate saved, gave 9.84 uA in
+icore, 1.1 pA of kick current and en_h at vdd from 3 us on, as in the 27 C deck of the sample. The core-ready gate
+held the mirror and the channels off, because its reference (1.086 V) stayed above the supply tap (1.062 V), and it
+released only on the step to 3.6 V.
+
+The gate's reference is a unit copy of the untrimmed core current through rppd, so its threshold spreads with the
+core current under mismatch (2.9% sigma at ss and 125 C), and it rises by 4% from -40 to 125 C with the rppd TC.
+Before the change the nominal release lay between 2.72 and 2.86 V, and sample 17 released at 3.097 V. xref_r is now
+43.2 um long instead of 47.5 um (89.0 instead of 97.7 kohm in the kit's typical model, commit ec1364d), which moves
+both thresholds 9% lower. The figures below come from a hand deck that holds vdd at 2.4 V until the core has
+settled (2.1 V after the change, at the nominal corners and for the fast samples) and then ramps it to 3.3 V and
+back over 40 us each, with en high and code 16, on the extracted core of commit 7101ce2. The samples use seeds 1 to
+20, as in the trimmed testbench.
+
+| Case | Release before | Release after | Fall before | Fall after |
+|---|---|---|---|---|
+| typical, 27 C | 2.773 V | 2.530 V | 2.654 V | 2.420 V |
+| slow, -40 C | 2.747 V | 2.506 V | 2.627 V | 2.394 V |
+| slow process at 125 C | 2.858 V | 2.607 V | 2.739 V | 2.497 V |
+| fast, 125 C | 2.815 V | 2.569 V | 2.698 V | 2.460 V |
+| fast process at -40 C | 2.716 V | 2.478 V | 2.596 V | 2.367 V |
+| slow process at 125 C, 20 samples | 2.733 to 3.097 V | 2.491 to 2.824 V | 2.620 to 2.969 V | 2.433 to 2.709 V |
+| fast process at -40 C, 20 samples | 2.606 to 2.854 V | 2.377 to 2.605 V | 2.492 to 2.728 V | 2.272 to 2.489 V |
+| sample 17, slow process at 125 C | 3.097 V | 2.824 V | 2.969 V | 2.709 V |
+
+At ss and 125 C the release of the 20 samples has a mean of 2.646 V and a sigma of 0.077 V, 4.6 sigma under 3.0 V
+(2.903 and 0.084 V before). After the change one fall of the slow samples lay under the deck's 2.4 V floor, and one
+fast sample stopped with timestep too small in a load npn13G2 on the falling ramp, which is the cold self-heating
+trap of the loads (Testbenches and co-simulation), so those two fall entries hold 19 values.
+
+The lower fall point costs headroom at the cold slow corner. With the mirror and the channels enabled from en_h
+instead of ready and vdd ramped from 1.8 to 3.3 V over 60 us (ss, -40 C, circuits of commit 7101ce2), the loads
+were at 98.4% of their final current at 2.506 V and at 91.1% at 2.394 V, against 99.7% at the old fall point. A sag
+under 2.5 V at that corner can therefore lower the loads by up to 9% before the gate drops them. This is below the
+3.0 V floor of the specification, and no row judges it.
+
+After the change, sample 17's three point decks, run by hand with the new gate in the kept netlist, settled at
+every point: iref 20.397 and 20.419 uA at 125 C (3.0 and 3.6 V), and 19.359 to 19.889 uA at -40 and 27 C as before.
+These runs of commit ec1364d gave the figures below. The startup testbench at fast on the 1 ms ramp and the wakeup
+testbench at slow, rerun on commit 7101ce2, gave the same figures except a settling time of 1.833 us.
+
+| Command | Figures |
+|---|---|
+| `signoff sim signoff/satbias.toml startup --corner typical,slow,fast --samples 0 --at ramp_time=1e-6 -j 2` | iref 20.117, 18.259 and 22.249 uA, release at most 0.0098 nA, hold 178.98% at slow, load peak at most 100.19%, no SOA warning |
+| the same with `--at ramp_time=1e-3` | the same iref and release, hold 99.88% at slow, load peak at most 100.01%, no SOA warning |
+| `signoff sim signoff/satbias.toml wakeup --corner typical,slow,fast --samples 0 -j 2` | settling 1.249, 1.828 and 1.100 us, peak at most 100.17%, no SOA warning |
+| `signoff sim signoff/satbias.toml trimmed --corner slow --samples 20 -j 2` | every sample finished, sample 17 with iref 20.397 and 20.419 uA at 125 C, the 120 iref points of the samples from 19.359 to 20.441 uA (5 outside the stretch row reference_trimmed_mismatch), and the nominal run as in the clean-clone run of e121e9f (reference_trimmed 19.853 to 20.05 uA, load_trimmed 0.99293 to 0.99949 mA) |
+
+**Short pulse of ready when the core first conducts.** On a 1 ms supply ramp from zero with en high, ready rises
+while vdd is at 0.7 to 1.2 V, at the moment the core first conducts, and falls again once the reference passes the
+tap. With the reference still near zero the comparator reads a supply above threshold, and the delay source is
+already on. In hand decks of the macro on the 1 ms ramp (extracted core of commit 7101ce2) the pulse lasted 172 us
+at fast and 125 C (0.705 to 1.273 V) and 1.3 us at ss and -40 C (1.2 V) before the change, and 172 and 3.1 us after
+it. At fast and 125 C the loads stayed under 0.6 uA, because the channels have no headroom at that supply, so the
+pulse is left as it is. A gate that ignores its comparator until the start-up kick has let go would remove it.
+
 **Loss of vdd_logic kept the macro running.** With vdd_logic at 0 V both inputs of the level shifter fall, so its
 latch held en_h high. The first-cut macro drew 522 uA from vdd with 10.9 uA into the vdd_logic pin and the
 bases at 0.52 V (`logic_loss` at fast, without the fix). Each level shifter now forces its latch to power-down
@@ -168,13 +227,6 @@ was made for the trap itself, so a later netlist can meet it again.
 **Supply ripple in the clean-clone run.** On the extracted core, with the gate line's 1 pF beside the bandgap, the
 clean-clone `.ci/run` of commit e121e9f gave 0.022 to 0.027% at 10 kHz, 0.90 to 1.05% at 1 MHz and 0.93 to 1.27%
 at 10 MHz, against the schematic figures of the Supply rejection table.
-
-**Core off at 125 C in one slow mismatch sample.** In the clean-clone `.ci/run` of commit e121e9f, sample 17 of the
-trimmed testbench at the slow corner found code 20 and settled at -40 and 27 C, but in its 125 C deck iref read
-0.13 nA in both windows at 3.0 V after the power-up with en high, so no reference current reached the pin, and the
-sample gave no figure. The slow process at 125 C is not a sign-off corner, and the startup testbench's mismatch
-samples run at -40 C only. The cause was not traced in that run, and the case stays on the pending list as
-trimmed_hot_start.
 
 **Drawn core not settling at ff, -40 C and 3.0 V (earlier core).** This held for the drawn core with the first
 second stage, and it no longer holds for the redrawn one (see the layout note on the core and kick relaxing). On
