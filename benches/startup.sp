@@ -53,7 +53,7 @@ end
 
 * Settled window at the end of the run
 let window_end = time[length(time) - 1]
-let window_start = window_end - 2u
+let window_start = window_end - 5u
 meas tran iref_v avg v(iref) from=$&window_start to=$&window_end
 let iref_ua = iref_v / 30k * 1e6
 print iref_ua

@@ -127,7 +127,7 @@ the design and the row or run that covers it.
        settled, and every load reaches 2.5 mA (about 225%) for half a microsecond.
      - blocker
      - A core-ready gate (``circuits/core_ready.sp``) holds the mirror and the channels off until a supply
-       divider beats a copy of the core current through rppd, which happens above about 2.7 to 2.85 V and only
+       divider beats a copy of the core current through rppd, which happens above about 2.5 to 2.6 V and only
        once the core has left its surge. Its 5% hysteresis stops it from chattering near the threshold, and it
        drops again when vdd sags.
      - startup_overshoot (at most 105%) at every corner on the 1 us and 1 ms ramps

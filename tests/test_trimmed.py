@@ -58,6 +58,19 @@ def test_windows_follow_the_enable_and_the_supply_step():
     assert early_high[1] <= late_high[0]
 
 
+def test_search_points_follow_the_search():
+    (early_low, late_low), (early_high, late_high) = trimmed.windows(37.5)
+    assert early_low[0] >= trimmed.SEARCH_END_US + trimmed.SUPPLY_RAMP_US + 5 and late_low[1] <= 49.5
+    assert early_high[0] >= 52.5 + 5 and early_high[1] <= late_high[0]
+    search = trimmed.search_deck(".temp -40\n", "/tmp/cells.spice", 1.08)
+    assert f"tran 10n {late_high[1]}u 0 200n uic" in search
+
+
+def test_search_log_gives_its_points():
+    log = "found_code = 23\ntrim_done = 1\nsearch_iref_ua = 20.05\n" + points_log([20.1, 20.2], LOADS, COLLECTORS)
+    assert trimmed.read_points(log)[1] == (20.2, LOADS[1], COLLECTORS[1])
+
+
 def test_temperature_is_replaced():
     header = ".lib models mos_ss\n.temp -40\n.param vdd=3.0\n"
     assert ".temp 125" in trimmed.at_temperature(header, 125)
@@ -72,7 +85,7 @@ def test_decks_put_the_macro_first_and_the_code_on_pins():
     for text in (search, point):
         instances = [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"]
         assert instances[0] == "xdut"
-    assert ".temp 27" in search and "vsupply vdd 0 pwl(0 0 1u 0 3u 3.3)" in search
+    assert ".temp 27" in search and "vsupply vdd 0 pwl(0 0 1u 0 3u 3.3 37u 3.3 40.0u 3.0 49.5u 3.0 52.5u 3.6)" in search
     assert ".temp 125" in point and "pwl(0 0 0.5u 0 2.5u 3.0 12u 3.0 15u 3.6)" in point and "code_pins code=21" in point
 
 

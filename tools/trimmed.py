@@ -29,6 +29,11 @@ SETTLED_AFTER_US = 6
 WINDOW_US = 1
 SETTLED_PCT = 0.02
 
+# Search timing in us. The 27 C points follow the search in the same run, with the code held by the logic, so
+# the supply leaves 3.3 V once the found code's iref has been read.
+SEARCH_READ_US = 36
+SEARCH_END_US = 37
+
 # Macro first in every deck, so that each run draws the same mismatch for it
 MACRO = ["xdut vdd vdd_logic 0 en iref vtrim base_lna base_mixer base_lo base_pa",
          "+ code4 code3 code2 code1 code0 search cmp_clk cmp_out satbias_analog"]
@@ -49,13 +54,19 @@ def opening(title, header, netlist):
 
 
 def search_deck(header, netlist, vdd_logic):
-    """The co-simulated search at 27 C and 3.3 V."""
-    bits = [f"meas tran bit{bit} find v(code{bit}) at=36u" for bit in range(5)]
+    """The co-simulated search at 27 C and 3.3 V, then the found code at 3.0 and 3.6 V."""
+    low, high = SUPPLIES
+    offset = SEARCH_END_US + SUPPLY_RAMP_US - RAMP_END_US
+    spans = windows(offset)
+    stop = spans[-1][1][1]
+    bits = [f"meas tran bit{bit} find v(code{bit}) at={SEARCH_READ_US}u" for bit in range(5)]
+    supply = (f"pwl(0 0 1u 0 3u 3.3 {SEARCH_END_US}u 3.3 {offset + RAMP_END_US}u {low} "
+              f"{offset + SUPPLY_STEP_US}u {low} {offset + SUPPLY_STEP_US + SUPPLY_RAMP_US}u {high})")
     return "\n".join([
         *opening("satbias trim search", at_temperature(header, TRIM_TEMP), netlist),
         '.include "logic_cosim.sp"',
         f"vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})",
-        "vsupply vdd 0 pwl(0 0 1u 0 3u 3.3)",
+        f"vsupply vdd 0 {supply}",
         # Clock only the 24 cycles from the start's synchroniser to trim_done, because each edge costs about 50 steps
         f"vclk clk_source 0 pulse(0 {vdd_logic} 11u 1n 1n 499n 1u 24)",
         f"vrst rst_source 0 pwl(0 0 4u 0 4.001u {vdd_logic})",
@@ -73,33 +84,34 @@ def search_deck(header, netlist, vdd_logic):
         "+ code4 code3 code2 code1 code0 search cmp_clk trim_done trim_error logic_cosim",
         *FIXTURE,
         ".control",
-        "save v(iref) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_done)",
-        "tran 10n 37u 0 50n uic",
+        f"save v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_done) {' '.join(PROBES)}",
+        f"tran 10n {stop}u 0 200n uic",
         *bits,
-        "meas tran done find v(trim_done) at=36u",
-        "meas tran iref_v avg v(iref) from=36u to=37u",
+        f"meas tran done find v(trim_done) at={SEARCH_READ_US}u",
+        f"meas tran iref_v avg v(iref) from={SEARCH_READ_US}u to={SEARCH_END_US}u",
         "let found_code = 16 * (bit4 gt 0.5) + 8 * (bit3 gt 0.5) + 4 * (bit2 gt 0.5) + 2 * (bit1 gt 0.5) + (bit0 gt 0.5)",
         "let trim_done = done gt 0.5",
         "let search_iref_ua = iref_v / 30k * 1e6",
         "print found_code trim_done search_iref_ua",
+        *point_measures(spans),
         ".endc", ".end"]) + "\n"
 
 
-def windows():
-    """(early window, late window) in us for each supply in turn."""
+def windows(offset=0.0):
+    """(early window, late window) in us for each supply in turn, with the point timing moved by offset."""
     spans = []
-    for held_from in (RAMP_END_US, SUPPLY_STEP_US + SUPPLY_RAMP_US):
+    for held_from in (offset + RAMP_END_US, offset + SUPPLY_STEP_US + SUPPLY_RAMP_US):
         early = held_from + SETTLED_AFTER_US
         spans.append(((early, early + WINDOW_US), (early + 2 * WINDOW_US, early + 3 * WINDOW_US)))
     return spans
 
 
-def point_deck(header, netlist, vdd_logic, code, temperature):
-    """The found code on the macro's pins at one temperature, first at 3.0 V and then at 3.6 V."""
-    low, high = SUPPLIES
-    spans = windows()
-    stop = spans[-1][1][1]
-    probes = ["v(iref)", *(f"i(v.xloads.vc_{name})" for name in CHANNELS), *(f"v({REPLICA.format(channel=name)})" for name in CHANNELS)]
+PROBES = ["v(iref)", *(f"i(v.xloads.vc_{name})" for name in CHANNELS),
+          *(f"v({REPLICA.format(channel=name)})" for name in CHANNELS)]
+
+
+def point_measures(spans):
+    """Control lines that print iref, the loads and the replica collectors in both windows of each supply."""
     measures = []
     for index, (early, late) in enumerate(spans):
         window = f"from={late[0]}u to={late[1]}u"
@@ -115,6 +127,14 @@ def point_deck(header, netlist, vdd_logic, code, temperature):
                          f"let iload_ma = abs(load_{name}{index}) * 1e3", "print iload_ma",
                          f"let iload_early_ma = abs(load_early_{name}{index}) * 1e3", "print iload_early_ma",
                          f"let collector_{name} = collector_{name}{index}", f"print collector_{name}"]
+    return measures
+
+
+def point_deck(header, netlist, vdd_logic, code, temperature):
+    """The found code on the macro's pins at one temperature, first at 3.0 V and then at 3.6 V."""
+    low, high = SUPPLIES
+    spans = windows()
+    stop = spans[-1][1][1]
     step = f"{SUPPLY_STEP_US}u {low} {SUPPLY_STEP_US + SUPPLY_RAMP_US}u {high}"
     return "\n".join([
         *opening(f"satbias trimmed points at {temperature} C", at_temperature(header, temperature), netlist),
@@ -123,7 +143,7 @@ def point_deck(header, netlist, vdd_logic, code, temperature):
         "xbuf_en en vdd_logic vdd_logic 0 sg13g2_buf_1",
         f"xpins code4 code3 code2 code1 code0 search cmp_clk vdd_logic 0 code_pins code={code}",
         *FIXTURE,
-        ".control", f"save {' '.join(probes)}", f"tran 10n {stop}u 0 200n uic", *measures, ".endc", ".end"]) + "\n"
+        ".control", f"save {' '.join(PROBES)}", f"tran 10n {stop}u 0 200n uic", *point_measures(spans), ".endc", ".end"]) + "\n"
 
 
 def settled(late, early, what):
@@ -210,8 +230,10 @@ def main():
         reference = "iref_ua" if origin == "extracted" else "iref_schematic_ua"
         print(f"trimmed: the bandgap netlist is the {origin}, so iref is printed as {reference}", flush=True)
         for temperature in TEMPERATURES:
-            text = point_deck(header, netlist, vdd_logic, int(code), temperature)
-            points = read_points(simulate(folder, f"points_{temperature}", text))
+            if temperature == TRIM_TEMP:
+                points = read_points(log)
+            else:
+                points = read_points(simulate(folder, f"points_{temperature}", point_deck(header, netlist, vdd_logic, int(code), temperature)))
             for supply, (iref, loads, collectors) in zip(SUPPLIES, points):
                 print(f"trimmed: code {code:g} at {temperature} C and {supply} V", flush=True)
                 print(f"{reference} = {iref:.5g}")

@@ -36,7 +36,7 @@ so it carries ten times the replica's current.
 
 The mirror and the four channels wait for a core-ready gate. It compares a divider of vdd with a copy of the
 core current through rppd (the bandgap voltage scaled by a resistor ratio), so it releases once vdd is above
-about 2.7 to 2.85 V and the core is not surging, and it drops with 5% hysteresis when vdd sags. The bases
+about 2.5 to 2.6 V (2.8 V at most under mismatch at the slow process and 125 C) and the core is not surging, and it drops with 5% hysteresis when vdd sags. The bases
 therefore stay at vss on any supply ramp until the reference has settled, and the return from a dip is a ramp
 like any other. A wake-up from en adds about 0.25 us for the gate's delay.
 

@@ -760,6 +760,36 @@ gave the same figures to five digits (`signoff sim signoff/satbias.toml trimmed 
 timeline did not help: with the windows 3 us after each ramp, iref at slow and -40 C still moved by 0.036%
 between them, and the deck took as long, because its cost is in the events rather than the time between them.
 
+**CI at 1310ee3 and the cheaper runs.** A time-step count of the search deck (`rusage all`) showed that device
+evaluation takes 80% of a run, so the sparse solver's share is small. KLU (`klu` in the sign-off's options)
+still saved about 8% of each run with the same figures to every printed digit (active, powerdown, wakeup,
+logic_loss, comparator_offset, the three loop benches, function, trim_search and trimmed at typical). The
+sg13g2_and2_1 that stopped the tester clock saved little, because the clock source kept its edges and the gate's
+input stage cost about 60 steps per microsecond where nothing else moved. The clock sources now give only the
+cycles that the search needs (the pulse source's count, 24 cycles in the searches and 33 in trim_search, which
+loads code 0 after the search). The start-up testbench's largest step was the ramp's thousandth plus 20 ns, which
+made the 1 us ramp's 30 us tail cost 1500 steps. It is now the ramp's five-hundredth plus 100 ns, and the settled
+window at the end grew from 2 to 5 us, because in the clean-clone `.ci/run` of commit 1310ee3 two slow samples on
+the 1 ms ramp (6 and 8) had no time point inside a 2 us window and gave no figure. Sample 6 of that run, rerun by
+hand with the 5 us window, gave the figures of the earlier run (iref 17.459 uA, hold point 99.74%). On the 1 us
+ramp at typical the run took 10 s instead of 26 s, on the 1 ms ramp at slow 23 s instead of 39 s, with every
+figure within 0.03%.
+
+The 1310ee3 run took 14.5 minutes of wall time, and its run folders' spans added up to 107 minutes (trimmed 62,
+startup 9, comparator_offset 8, trim_search 8, function 7). In the trimmed testbench the search took about 105 s a
+run and each point deck about 16 s. The 27 C points now follow the search in the same deck, with the found code
+held by the logic and search low, so the half-LSB cell is on as it is on the pins. Each run has two point decks
+instead of three, and the search deck's largest step is 200 ns, as in the point decks. `signoff sim
+signoff/satbias.toml trimmed --corner typical,slow,fast --samples 0` then gave the figures of the 1310ee3 run to
+five digits (one load current 0.99935 against 0.99936 mA), in about 100 s a run on a lightly loaded machine.
+
+A larger step alone does not remove the cost, because every edge of the tester clock costs about 50 steps (30 in
+the edge and the buffer's switching, 12 to grow the step back to its largest, the rest at the largest step), and
+every strobe and code change about 250 more. A 20 fF load on trim_clk raised the count per clock cycle from 112
+to 142, and a 100 ps source edge lowered it to 101, so neither was kept. `trtol=7` cut a point deck's Newton
+iterations by 40%, but the trimmed decks keep `trtol=1`, because without it the cold point deck stopped in a load
+npn13G2 (see the note on timestep too small in the trimmed testbench).
+
 ## Crossed corners
 
 The sign-off corners pair the slow MOS devices with the low supply, the cold end and the worst-case passives and
