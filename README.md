@@ -47,26 +47,28 @@ code has been written back with code_load.
 ## Results
 
 The figures come from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
-e121e9f with an empty HOME, at the three corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss,
-3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). Both runs ended SIGNOFF OPEN, with every failing item on the pending
-list. Every testbench of the macro simulates the bandgap from its extracted layout and the other blocks from
-their schematics with estimated wire loads (signoff prints such a mix as "on the schematic"). The table shortens
-`build/signoff/satbias/spec/table.md` and `build/signoff/bandgap/spec/table.md` of that run.
+1310ee3 with an empty HOME, at the three corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss,
+3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The drawn bandgap's configuration ended SIGNOFF PASS. The macro's
+ended SIGNOFF FAIL, because two of the 20 slow samples of startup_mismatch gave no figure (the settled window at
+the end of the 1 ms ramp held no time point, which commit 47d4ec8 mends), and the rest of its failing items are
+on the pending list. Every testbench of the macro simulates the bandgap from its extracted layout and the other
+blocks from their schematics with estimated wire loads (signoff prints such a mix as "on the schematic"). The
+table shortens `build/signoff/satbias/spec/table.md` and `build/signoff/bandgap/spec/table.md` of that run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical and function, load current after power-up, search and enable | 0.94 to 1.06 mA | 1.0046 mA (0.9979 at least) | typical | met |
 | load_trimmed, load current after one trim, -40 to 125 C, 3.0 and 3.6 V | 0.94 to 1.06 mA | 0.9929 mA (up to 1.0051) | slow | met |
 | reference_trimmed, iref after one trim, extracted bandgap | 19.2 to 20.8 uA | 19.853 uA (up to 20.136) | slow | met |
-| wakeup_settling, to 2% after en | 2 us | 1.833 us | slow | met |
+| wakeup_settling, to 2% after en | 2 us | 1.828 us | slow | met |
 | wakeup_overshoot | 105% | 100.17% | fast | met |
 | powerdown_current, vdd in power-down | 1 uA | 0.035 uA | fast | met |
 | active_current, vdd when enabled | 1.2 mA | 0.966 mA | typical | met |
 | trim_search, code against the best code | 1 LSB | 0 LSB | every corner | met |
 | startup, untrimmed iref after a ramp of 1 us or 1 ms | 16.2 to 23.8 uA | 18.26 to 22.25 uA | slow, fast | met |
 | startup_release, kick current after start-up | 10 nA | 0.0098 nA | fast | met |
-| startup_mismatch, 10 samples at the slow corner | 16.2 to 23.8 uA | 17.46 to 19.95 uA | slow | met |
-| bandgap_stability, phase margin | 50 degrees | 73.04 degrees (up to 74.08) | fast | met |
+| startup_mismatch, 10 samples at the slow corner, both ramps | 16.2 to 23.8 uA | 18 of 20 runs gave a figure | slow | no figure in 2 runs |
+| bandgap_stability, phase margin | 50 degrees | 73.03 degrees (up to 74.08) | fast | met |
 | channel_stability, phase margin | 50 degrees | 89.59 degrees | slow | met |
 | comparator_offset, sigma of 30 samples | 2.5 mV | 1.00 mV (0.79 at best) | fast | met |
 | model_agreement | 1.5% | | | open: model not built |
@@ -74,7 +76,7 @@ their schematics with estimated wire loads (signoff prints such a mix as "on the
 | logic_reset, unknown outputs after reset | 0 | 0 | RTL | met |
 | logic_setup_slack and logic_hold_slack, 5% derate | 0 ns | 797.9 ns and 0.088 ns | slow and fast libraries | met |
 | logic_routing, router violations | 0 | 0 | | met |
-| core_stability, drawn core alone, extracted | 50 degrees | 74.37 (typical), 73.46 (slow) | | open at fast |
+| core_stability, drawn core alone, extracted | 50 degrees | 73.31 degrees (up to 74.37) | fast | met |
 | DRC, LVS and area of the drawn core | 0 errors, match | 0, match, 23565 um2 | | met |
 
 The project's own rows, from the same run:
@@ -86,28 +88,26 @@ The project's own rows, from the same run:
 | active_current_cold_high, ss and -40 C at 3.6 V | 1.2 mA | 0.915 mA | slow, vdd 3.6 V | met |
 | iref_open_error, trim_error with iref open | 1 | 1 | typical | met |
 | startup_hold, core current when the kick lets go | at least 60% | 99.88% | slow, 1 ms ramp | met |
-| startup_overshoot, load peak on a supply ramp with en high | 105% | 100.19% | fast, 1 us ramp | met |
+| startup_overshoot, load peak on a supply ramp with en high | 105% | 100.21% | fast, 1 us ramp | met |
 | logic_loss_bases, logic_loss_current, logic_loss_pin | 50 mV, 1 uA, 0.1 uA | 0.00025 mV, 0.036 uA, 0.00005 uA | fast, fast, slow | met |
 | startup_soa, powerdown_soa, wakeup_soa, logic_loss_soa | 0 warnings | 0 | every corner | met |
 | comparator_kickback on iref | 0.9 mV | 0.48 mV | fast | met |
-| supply_ripple, 100 mV on vdd at 10 kHz, 1 MHz and 10 MHz | 2% | 1.27% | slow, 10 MHz | met |
+| supply_ripple, 100 mV on vdd at 10 kHz, 1 MHz and 10 MHz | 2% | 1.28% | slow, 10 MHz | met |
 
 The OTA's second stage returns its current through PMOS diodes on the gate line, so the gate line follows vdd at
-every frequency, and every load moves by 0.02% peak to peak for 100 mV of ripple at 10 kHz and by 1.27% at most
+every frequency, and every load moves by 0.02% peak to peak for 100 mV of ripple at 10 kHz and by 1.28% at most
 at 10 MHz. The three attempts at supply rejection are in the design notes.
 
-Under mismatch the load current spreads widely, although no row of the specification judges it there. In the 19 of
-20 mismatch samples of the trimmed bench at the slow corner of the same run that finished, the load currents ran
-from 0.787 to 1.305 mA,
-because the kit draws each npn13G2 unit's emitter area with a sigma of 10%, and the one-unit replica's
-error passes straight into its channel. In sample 17 iref was off at 125 C and 3.0 V, which is listed in
-`signoff/pending` (trimmed_hot_start).
+Under mismatch the load current spreads widely, although no row of the specification judges it there. Over the
+20 mismatch samples of the trimmed bench at the slow corner of the same run the load currents ran from 0.787 to
+1.305 mA, and 35 of the 80 channels stayed within 6% at all six points, because the kit draws each npn13G2
+unit's emitter area with a sigma of 10%, and the one-unit replica's error passes straight into its channel. The
+trimmed reference of the same samples ran from 19.36 to 20.44 uA, so the stretch row of 19.6 to 20.4 uA under
+mismatch is missed in 5 of its 120 points.
 
 Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, and two of the four
 planted faults (the one that moves a figure of the model, and the one in the logic). The planted circuit fault
 (the core-ready gate's supply divider tied past its switch) and the layout fault (a missed R1 strap) are caught.
-The drawn core's phase margin has no figure at the fast corner, where ngspice finds no operating point for the
-extracted core alone at 125 C, and that row is on the pending list too.
 
 ## Bandgap layout
 
@@ -128,8 +128,8 @@ driver's gate. The ports are labelled on Metal3, with ota_out and pgate as separ
 
 ![Bandgap layout](doc/plots/bandgap_layout.png)
 
-The `signoff run signoff/bandgap.toml` of the clean-clone `.ci/run` of commit 6660d7e gave these figures for the
-cell, on its extracted netlist. The run ended SIGNOFF OPEN, with core_stability at fast on the pending list.
+The `signoff run signoff/bandgap.toml` of the clean-clone `.ci/run` of commit 1310ee3 gave these figures for the
+cell, on its extracted netlist, and ended SIGNOFF PASS.
 
 | Check | Limit | Figure |
 |---|---|---|
@@ -138,15 +138,12 @@ cell, on its extracted netlist. The run ended SIGNOFF OPEN, with core_stability 
 | Area | | 188.65 x 124.92 um (23565 um2) |
 | core_stability, typical | 50 degrees | 74.37 degrees (unity gain 3.14 MHz) |
 | core_stability, slow | 50 degrees | 73.46 degrees (unity gain 4.04 MHz) |
-| core_stability, fast | 50 degrees | no value, ngspice had not found the operating point after the testbench's 4 minutes |
+| core_stability, fast | 50 degrees | 73.31 degrees (unity gain 2.27 MHz) |
 | fault_layout, short R1 strap | caught by LVS | caught |
 
-At the fast corner the extracted core settles in the testbench's transient, but its operating point is not
-found at 125 C (see the design notes, Bandgap layout). With the same extraction, before the gate line's 1 pF
-capacitor was added to the testbench's load, `signoff sim signoff/bandgap.toml core_loop --corner fast
---samples 0` gave 77.93 degrees with `--at temp=110` and 71.15 degrees with `--at temp=-40 --at vdd=3.0` (commit
-6ce3f46). The macro's own bandgap_loop testbench, which closes the same loop through the whole macro, finds its
-operating point at fast and gives the figure in the Results table.
+The loop testbenches seed the operating point with the settled node voltages of a power-up transient, copied to
+the npn13G2 internal nodes (`.option copynodesets`), and leave the base of every npn13G2 that is not tied to its
+collector without a nodeset, so Newton converges directly at 125 C (see the design notes, Bandgap layout).
 
 ## Pins
 
