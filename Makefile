@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/trim_logic.vvp
 
-.PHONY: all deps logic gmid layout function test unit signoff plots logic-bench logic-reset startup-mismatch crossed clean
+.PHONY: all deps logic gmid layout function test unit signoff plots area noise logic-bench logic-reset startup-mismatch crossed clean
 
 all: logic gmid layout function
 
@@ -60,8 +60,19 @@ crossed: logic
 	signoff sim $(CROSSED) $(CROSSED_BENCHES) --out build/signoff/crossed/benches -j 2 --samples 0
 	signoff sim $(CROSSED) startup --at ramp_time=1e-6 --out build/signoff/crossed/startup -j 2 --samples 0
 
+# Output noise by .noise at the three sign-off corners (outside CI)
+noise: layout
+	signoff sim benches/records/records.toml noise --corner typical,slow,fast --samples 0 -j 2 --out build/signoff/records
+
+# Macro area from the drawn core's sign-off report and the logic flow's report (run make signoff first)
+area:
+	$(PYTHON_EXE) tools/area.py
+
+# Datasheet plots from a signoff run of signoff/satbias.toml (PLOT_RUN), and the layout plot
+PLOT_RUN ?= build/signoff/satbias
+
 plots: deps
-	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots.py --run $(PLOT_RUN)
 	$(PYTHON_EXE) layout/bandgap.py build/gds/bandgap.gds --png doc/plots/bandgap_layout.png
 
 unit: deps logic

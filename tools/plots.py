@@ -18,6 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typical", "slow", "fast"]
 COLOURS = {"typical": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
 
+# Lines that the model bench prints at each temperature point
+MODEL_LINES = ("temp_c", "iload_model_ma", "iload_transistor_ma")
+
 
 def trimmed_points(log_text):
     """{(temperature, supply): (iref, [load currents])} from a trimmed command log."""
@@ -35,10 +38,21 @@ def trimmed_points(log_text):
     return points
 
 
+def bandgap_origin(log_text):
+    """The bandgap netlist that a trimmed log names (extracted or schematic)."""
+    match = re.search(r"(?m)^trimmed: the bandgap netlist is the (\w+)", log_text)
+    if not match:
+        raise measure.MeasureError("the trimmed log does not name its bandgap netlist")
+    return match[1]
+
+
 def plot_trimmed(runs, out):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    origins = set()
     for corner in CORNERS:
-        points = trimmed_points(Path(runs, "trimmed", corner, "command.log").read_text())
+        text = Path(runs, "trimmed", corner, "command.log").read_text()
+        points = trimmed_points(text)
+        origins.add(bandgap_origin(text))
         for supply, style in ((3.0, "o-"), (3.6, "s--")):
             temperatures = sorted(temperature for temperature, level in points if level == supply)
             left.plot(temperatures, [points[(t, supply)][0] for t in temperatures], style, color=COLOURS[corner],
@@ -47,7 +61,9 @@ def plot_trimmed(runs, out):
                        style, color=COLOURS[corner])
     left.axhspan(19.2, 20.8, color="0.92")
     right.axhspan(0.94, 1.06, color="0.92")
-    left.set(xlabel="Temperature (C)", ylabel="iref (uA)", title="Reference after trim (schematic)")
+    if len(origins) != 1:
+        raise measure.MeasureError(f"the corners' bandgap netlists differ: {sorted(origins)}")
+    left.set(xlabel="Temperature (C)", ylabel="iref (uA)", title=f"Reference after trim ({origins.pop()} bandgap)")
     right.set(xlabel="Temperature (C)", ylabel="Worst load current (mA)", title="Load collector current after trim")
     left.legend(fontsize=7)
     figure.tight_layout()
@@ -73,15 +89,50 @@ def plot_wakeup(runs, out):
     print(f"plots: wrote {out}")
 
 
+def model_points(log_text):
+    """(temperatures, model currents, transistor currents) of a model bench's log, in its order."""
+    columns = [measure.printed(log_text, name) for name in MODEL_LINES]
+    if len({len(column) for column in columns}) != 1 or len(columns[0]) < 2:
+        counts = ", ".join(f"{name} {len(column)}" for name, column in zip(MODEL_LINES, columns))
+        raise measure.MeasureError(f"the model log's points are incomplete ({counts})")
+    return columns
+
+
+def plot_model(runs, out):
+    folder = Path(runs, "model")
+    missing = [corner for corner in CORNERS if not Path(folder, corner).is_dir()]
+    if missing:
+        print(f"plots: no model plot, because {folder} holds no run at {', '.join(missing)}")
+        return
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        temperatures, model, transistors = model_points(Path(folder, corner, "command.log").read_text())
+        left.plot(temperatures, model, "-", color=COLOURS[corner], label=f"{corner}, model")
+        left.plot(temperatures, transistors, "o", markersize=3, color=COLOURS[corner], label=f"{corner}, transistors")
+        right.plot(temperatures, [(m / t - 1) * 100 for m, t in zip(model, transistors)], "o-", markersize=3,
+                   color=COLOURS[corner])
+    right.axhspan(-1.5, 1.5, color="0.92")
+    left.set(xlabel="Temperature (C)", ylabel="Load current (mA)", title="Model and transistors")
+    right.set(xlabel="Temperature (C)", ylabel="Model error (%)", title="Model against transistors")
+    left.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    print(f"plots: wrote {out}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", default=str(ROOT / "build/signoff/satbias/spec"), help="the spec folder of a signoff run")
+    parser.add_argument("--run", default=str(ROOT / "build/signoff/satbias"),
+                        help="folder of a signoff run of signoff/satbias.toml")
     parser.add_argument("--out", default=str(ROOT / "doc/plots"))
     args = parser.parse_args()
+    runs = Path(args.run, "spec")
     Path(args.out).mkdir(parents=True, exist_ok=True)
     try:
-        plot_trimmed(args.runs, Path(args.out, "trimmed.png"))
-        plot_wakeup(args.runs, Path(args.out, "wakeup.png"))
+        print(f"plots: runs from {runs}")
+        plot_trimmed(runs, Path(args.out, "trimmed.png"))
+        plot_wakeup(runs, Path(args.out, "wakeup.png"))
+        plot_model(runs, Path(args.out, "model.png"))
     except (measure.MeasureError, OSError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
