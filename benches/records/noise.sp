@@ -61,7 +61,7 @@ print iref_ua
 * Take each output's density at 10 kHz and 1 MHz, points 10 and 30 of the sweep
 * Each noise analysis leaves its integrated plot current, so step back to the spectra with setplot previous.
 * The LNA sweep also keeps each device's share, so that the channel's 2 kohm base resistor and one of its ten
-* output strips (rppd) can be read at the LNA base.
+* output strips (rppd) can be read at the LNA base, beside the input sources of the mirror and the DAC.
 noise v(base_lna) vsupply dec 10 1k 10meg 1
 setplot previous
 if abs(frequency[10] / 10k - 1) gt 1e-6 or abs(frequency[30] / 1meg - 1) gt 1e-6
@@ -73,7 +73,12 @@ let lna_rbase_10k_nv = onoise_n.xdut.xlna.xrbase.nr1[10] * 1e9
 let lna_rbase_1meg_nv = onoise_n.xdut.xlna.xrbase.nr1[30] * 1e9
 let lna_rout_10k_nv = onoise_n.xdut.xlna.xrout0.nr1[10] * 1e9
 let lna_rout_1meg_nv = onoise_n.xdut.xlna.xrout0.nr1[30] * 1e9
+let lna_mirror_in_10k_nv = onoise_n.xdut.xmirror.xin_src.nsg13_hv_pmos[10] * 1e9
+let lna_mirror_in_1meg_nv = onoise_n.xdut.xmirror.xin_src.nsg13_hv_pmos[30] * 1e9
+let lna_dac_in_10k_nv = onoise_n.xdut.xdac.xin_src.nsg13_hv_nmos[10] * 1e9
+let lna_dac_in_1meg_nv = onoise_n.xdut.xdac.xin_src.nsg13_hv_nmos[30] * 1e9
 print lna_base_10k_nv lna_base_1meg_nv lna_rbase_10k_nv lna_rbase_1meg_nv lna_rout_10k_nv lna_rout_1meg_nv
+print lna_mirror_in_10k_nv lna_mirror_in_1meg_nv lna_dac_in_10k_nv lna_dac_in_1meg_nv
 noise v(sense_lna) vsupply dec 10 1k 10meg
 setplot previous
 let lna_load_10k_pa = onoise_spectrum[10] * 1e12
