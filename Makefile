@@ -64,9 +64,11 @@ crossed: logic
 noise: layout
 	signoff sim benches/records/records.toml noise --corner typical,slow,fast --samples 0 -j 2 --out build/signoff/records
 
-# Macro area from the drawn core's sign-off report and the logic flow's report (run make signoff first)
+# Macro area from the drawn core's sign-off report and the logic flow's report under AREA_RUN (make signoff first)
+AREA_RUN ?= build
+
 area:
-	$(PYTHON_EXE) tools/area.py
+	$(PYTHON_EXE) tools/area.py --report $(AREA_RUN)/signoff/bandgap/report.json --flow $(AREA_RUN)/flow
 
 # Datasheet plots from a signoff run of signoff/satbias.toml (PLOT_RUN), and the layout plot
 PLOT_RUN ?= build/signoff/satbias

@@ -878,3 +878,21 @@ signoff/satbias.toml active powerdown --corner slow`) gave the same figures.
 The 56% hold point at ff_hot_low is not a miss, because the hold row asks for 60% only at ss and -40 C, where the
 OTA's input difference is smallest, and the core started with every figure of that corner in range. It stays in
 this note as a finding, with the 56.5 degree loop margin at the same corner.
+
+## Records
+
+**startup_mismatch without a value in two runs.** In the clean-clone `.ci/run` of commit 1310ee3 the start-up
+testbench gave no figure for mismatch samples 6 and 8 on the 1 ms ramp at the slow corner, and the macro's
+configuration ended SIGNOFF FAIL on that row. The 1 us runs of the same samples gave 17.46 and 18.23 uA, so the
+core starts. Every window measure of the run failed with "out of interval". The testbench averages over the last
+2 us, but its largest step is ramp_time/500 + 100 ns, which is 2.1 us on the 1 ms ramp. A rerun of sample 6's
+deck from that run, with the time points printed, ended with points at 1.02792 and 1.03000 ms, so the window
+held a single point. Whether it holds two depends on where the steps fall, which differs from sample to sample.
+The row stays failed here, because the start-up testbench was not changed. A window of at least two of the
+largest steps, or a largest step under 1 us after the ramp, would mend it.
+
+**Noise testbench, first runs.** The per-device spectra of the first run were read under `xdut.xopen`, but the
+testbench instantiates `satbias_open` itself as `xdut`, so the vectors were not found and signoff voided the run.
+In small decks outside the project `.noise` ran no analysis at all until its input source had an AC value, and
+after each analysis the integrated plot, not the spectra, was the current one. The testbench now gives vsupply
+`ac 1`, steps back with `setplot previous`, and reads `onoise_n.xdut.xlna.xrbase.nr1`.
