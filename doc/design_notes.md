@@ -918,8 +918,8 @@ core starts. Every window measure of the run failed with "out of interval". The 
 2 us, but its largest step is ramp_time/500 + 100 ns, which is 2.1 us on the 1 ms ramp. A rerun of sample 6's
 deck from that run, with the time points printed, ended with points at 1.02792 and 1.03000 ms, so the window
 held a single point. Whether it holds two depends on where the steps fall, which differs from sample to sample.
-The row stays failed here, because the start-up testbench was not changed. A window of at least two of the
-largest steps, or a largest step under 1 us after the ramp, would mend it.
+The settled window is now 5 us, more than two of the largest steps (commit 47d4ec8), and sample 6's deck gives
+its figures with it (see CI at 1310ee3 and the cheaper runs).
 
 **Noise testbench, first runs.** The per-device spectra of the first run were read under `xdut.xopen`, but the
 testbench instantiates `satbias_open` itself as `xdut`, so the vectors were not found and signoff voided the run.
