@@ -193,7 +193,9 @@ is on the pending list in `signoff/pending`.
 | `make test` | runs the unit tests of the project's measurement code, then `signoff run` on each configuration in `signoff/` |
 | `make gmid` | sweeps the four MOS devices and writes the gm/ID tables to `build/gmid/` |
 | `make layout` | draws the bandgap cell from the kit's PCells into `build/gds/bandgap.gds` |
-| `make plots` | redraws the datasheet plots from the last `signoff run`, and the layout plot |
+| `make plots` | redraws the datasheet plots from the last `signoff run` (or the run folder in `PLOT_RUN`), and the layout plot |
+| `make noise` | runs .noise at each base output at the three corners (outside CI) |
+| `make area` | estimates the macro's area from the drawn core's and the logic flow's reports of the last `make test` |
 | `make startup-mismatch` | runs the slow start-up on the 1 ms ramp with 50 mismatch samples (outside CI) |
 | `make crossed` | runs each block's shortest testbench at six crossed corners (outside CI), see the design notes |
 
