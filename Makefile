@@ -25,6 +25,11 @@ build/logic/%.vvp: rtl/trim_logic.sv tb/%.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s $* $^
 
+# The testbench includes the model's parameters from tb/
+build/logic/trim_logic_tb.vvp: rtl/trim_logic.sv tb/trim_logic_tb.sv tb/model_parameters.svh
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -I tb -o $@ -s trim_logic_tb rtl/trim_logic.sv tb/trim_logic_tb.sv
+
 logic-bench: build/logic/trim_logic_tb.vvp
 	vvp -n $<
 

@@ -3,9 +3,20 @@
 
 module trim_logic_tb;
 
+  `include "model_parameters.svh"
+
   localparam real PERIOD = 1000.0;
   localparam int RANDOM_CASES = 240;
   localparam int WATCHDOG_CYCLES = 40;
+
+  // Tester at trim, 27 C and 3.3 V
+  localparam real R_TESTER = 30.0e3;
+  localparam real VTRIM = 0.6;
+
+  // Untrimmed process spread and comparator offset
+  localparam real SPREAD_LOW = -0.16;
+  localparam real SPREAD_HIGH = 0.25;
+  localparam real OFFSET_SIGMA = 2.5e-3;
 
   logic trim_clk = 1'b0;
   logic rst_n = 1'b0;
@@ -22,16 +33,53 @@ module trim_logic_tb;
   logic clock_on = 1'b1;
   always #(PERIOD / 2) if (clock_on) trim_clk = ~trim_clk;
 
-  // Tester and comparator model: iref above vtrim once the code passes the threshold
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Model of iref, with the half-LSB cell on while search is low
+  function automatic real iref(input int value, input logic searching, input real core);
+    return 2.0 * core * (64.0 + value + (searching ? 0.0 : 0.5)) / (64.5 + MODEL_CODE_0);
+  endfunction
+
+  function automatic real lsb_volts(input real core);
+    return 2.0 * core * R_TESTER / (64.5 + MODEL_CODE_0);
+  endfunction
+
+  // Code whose iref with the half-LSB cell on lies nearest VTRIM / R_TESTER
+  function automatic int best_code(input real core);
+    int best = 0;
+    for (int value = 1; value < 32; value++) begin
+      if (magnitude(iref(value, 1'b0, core) * R_TESTER - VTRIM) < magnitude(iref(best, 1'b0, core) * R_TESTER - VTRIM))
+        best = value;
+    end
+    return best;
+  endfunction
+
+  // True when no decision level lies within a quarter LSB of the span from VTRIM to VTRIM + shift
+  function automatic bit clear_of_decisions(input real core, input real shift);
+    real low, high, level;
+    low = VTRIM + (shift < 0.0 ? shift : 0.0) - lsb_volts(core) / 4.0;
+    high = VTRIM + (shift > 0.0 ? shift : 0.0) + lsb_volts(core) / 4.0;
+    for (int value = 1; value < 32; value++) begin
+      level = iref(value, 1'b1, core) * R_TESTER;
+      if (level >= low && level <= high) return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  // Tester contact, process and comparator of the running case
   typedef enum {NORMAL, IREF_OPEN, IREF_SHORTED, VTRIM_ABSENT} contact_t;
   contact_t contact = NORMAL;
-  real threshold = 15.5;
+  real core_current = MODEL_I0;
+  real offset = 0.0;
   int strobes = 0;
 
+  // Sample the comparator on the strobe's rising edge
   always @(posedge cmp_clk) begin
     strobes++;
     case (contact)
-      NORMAL:       cmp_out <= real'(code) > threshold;
+      NORMAL:       cmp_out <= iref(code, search, core_current) * R_TESTER > VTRIM + offset;
       IREF_OPEN:    cmp_out <= 1'b1;
       IREF_SHORTED: cmp_out <= 1'b0;
       VTRIM_ABSENT: cmp_out <= 1'b1;
@@ -40,6 +88,7 @@ module trim_logic_tb;
 
   int failures = 0;
   int cases = 0;
+  int exact_cases = 0;
 
   task automatic check(input bit good, input string what);
     if (!good) begin
@@ -52,13 +101,18 @@ module trim_logic_tb;
     repeat (count) @(posedge trim_clk);
   endtask
 
-  // One search, checked against the ideal result of its contact and threshold
-  task automatic run_search(input contact_t kind, input real level);
+  // One search at a process spread and offset, checked against the model's best code
+  task automatic run_search(input contact_t kind, input real spread, input real shift);
     int expected;
     int search_cycles;
+    bit exact;
+    string label;
     contact = kind;
-    threshold = level;
+    core_current = MODEL_I0 * (1.0 + spread);
+    offset = shift;
     strobes = 0;
+    label = $sformatf("%s, I0 %+0.2f%%, offset %+0.3f mV", kind.name(), 100.0 * spread, 1.0e3 * shift);
+
     @(negedge trim_clk) trim_start = 1'b1;
     cycles(3);
     @(negedge trim_clk) trim_start = 1'b0;
@@ -68,18 +122,25 @@ module trim_logic_tb;
       #1;
       if (search) search_cycles++;
     end
+
     case (kind)
-      NORMAL:       expected = level < 0 ? 0 : level >= 31 ? 31 : int'($floor(level));
+      NORMAL:       expected = best_code(core_current);
       IREF_SHORTED: expected = 31;
       default:      expected = 0;
     endcase
+    exact = kind != NORMAL || clear_of_decisions(core_current, shift);
     cases++;
-    check(trim_done, $sformatf("search with threshold %0.2f never finished", level));
-    check(code == expected, $sformatf("threshold %0.2f gave code %0d, not %0d", level, code, expected));
-    check(trim_error == (expected == 0 || expected == 31), $sformatf("trim_error wrong at code %0d", code));
-    check(strobes == 5, $sformatf("%0d strobes, not 5", strobes));
-    check(search_cycles == 20, $sformatf("search high for %0d cycles, not 20 after its first", search_cycles));
-    check(!search && !cmp_clk, "search or cmp_clk still high after trim_done");
+    if (exact) exact_cases++;
+
+    check(trim_done, $sformatf("%s: search never finished", label));
+    if (exact)
+      check(code == expected, $sformatf("%s: code %0d, best code %0d", label, code, expected));
+    else
+      check(int'(code) >= expected - 1 && int'(code) <= expected + 1, $sformatf("%s: code %0d, more than 1 LSB from best code %0d", label, code, expected));
+    check(trim_error == (code == 0 || code == 31), $sformatf("%s: trim_error wrong at code %0d", label, code));
+    check(strobes == 5, $sformatf("%s: %0d strobes, not 5", label, strobes));
+    check(search_cycles == 20, $sformatf("%s: search high for %0d cycles, not 20 after its first", label, search_cycles));
+    check(!search && !cmp_clk, $sformatf("%s: search or cmp_clk still high after trim_done", label));
   endtask
 
   // Register write through code_load
@@ -93,8 +154,12 @@ module trim_logic_tb;
     code_in = ~value;
   endtask
 
+  integer seed = 2718;
+  real spread;
+  real shift;
+
   initial begin
-    $display("trim_logic_tb: reset, code_load, searches and bad tester contacts");
+    $display("trim_logic_tb: model I0 %0.4g uA, code_0 %0.3f, N %0.2f", 1.0e6 * MODEL_I0, MODEL_CODE_0, MODEL_N);
 
     // Reset code
     cycles(2);
@@ -121,23 +186,32 @@ module trim_logic_tb;
     check(code == 5'd9, "register changed with trim_clk stopped");
     clock_on = 1'b1;
     cycles(2);
+    $display("trim_logic_tb: reset and code_load done, failures %0d", failures);
 
-    // Searches over thresholds, ends and integers included
-    run_search(NORMAL, -0.5);
-    run_search(NORMAL, 0.25);
-    run_search(NORMAL, 15.0);
-    run_search(NORMAL, 15.5);
-    run_search(NORMAL, 16.0);
-    run_search(NORMAL, 30.5);
-    run_search(NORMAL, 31.5);
-    for (int index = 0; index < RANDOM_CASES; index++) begin
-      run_search(NORMAL, real'($urandom_range(0, 3299)) / 100.0 - 0.5);
+    // Searches at the ends of the spread and past them, no offset
+    run_search(NORMAL, 0.0, 0.0);
+    run_search(NORMAL, SPREAD_LOW, 0.0);
+    run_search(NORMAL, SPREAD_HIGH, 0.0);
+    run_search(NORMAL, -0.20, 0.0);
+    run_search(NORMAL, 0.30, 0.0);
+    $display("trim_logic_tb: %0d fixed searches done, failures %0d", cases, failures);
+
+    // Random process and offset, fixed seed
+    for (int index = 1; index <= RANDOM_CASES; index++) begin
+      spread = SPREAD_LOW + (SPREAD_HIGH - SPREAD_LOW) * $dist_uniform(seed, 0, 1000000) / 1.0e6;
+
+      // Redraw an offset of one LSB or more, because the tester's check of the two neighbours covers one LSB
+      do shift = 1.0e-6 * $dist_normal(seed, 0, int'(1.0e6 * OFFSET_SIGMA));
+      while (magnitude(shift) >= lsb_volts(MODEL_I0 * (1.0 + spread)));
+
+      run_search(NORMAL, spread, shift);
+      if (index % 40 == 0) $display("trim_logic_tb: %0d of %0d random searches done, failures %0d", index, RANDOM_CASES, failures);
     end
 
     // Bad tester contacts
-    run_search(IREF_OPEN, 15.5);
-    run_search(IREF_SHORTED, 15.5);
-    run_search(VTRIM_ABSENT, 15.5);
+    run_search(IREF_OPEN, 0.0, 0.0);
+    run_search(IREF_SHORTED, 0.0, 0.0);
+    run_search(VTRIM_ABSENT, 0.0, 0.0);
 
     // code_load ends a running search
     contact = NORMAL;
@@ -149,6 +223,7 @@ module trim_logic_tb;
     #1 check(!search && !trim_done && code == 5'd21, "code_load during a search");
     trim_start = 1'b0;
 
+    $display("trim_logic_tb: %0d searches checked exactly against the best code, the rest within 1 LSB", exact_cases);
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish;
