@@ -188,7 +188,7 @@ module trim_logic_tb;
     cycles(2);
     $display("trim_logic_tb: reset and code_load done, failures %0d", failures);
 
-    // Searches at the ends of the spread and past them, no offset
+    // Search at the ends of the spread and past them, no offset
     run_search(NORMAL, 0.0, 0.0);
     run_search(NORMAL, SPREAD_LOW, 0.0);
     run_search(NORMAL, SPREAD_HIGH, 0.0);
@@ -196,7 +196,7 @@ module trim_logic_tb;
     run_search(NORMAL, 0.30, 0.0);
     $display("trim_logic_tb: %0d fixed searches done, failures %0d", cases, failures);
 
-    // Random process and offset, fixed seed
+    // Draw process and offset from a fixed seed
     for (int index = 1; index <= RANDOM_CASES; index++) begin
       spread = SPREAD_LOW + (SPREAD_HIGH - SPREAD_LOW) * $dist_uniform(seed, 0, 1000000) / 1.0e6;
 

@@ -760,6 +760,21 @@ gave the same figures to five digits (`signoff sim signoff/satbias.toml trimmed 
 timeline did not help: with the windows 3 us after each ramp, iref at slow and -40 C still moved by 0.036%
 between them, and the deck took as long, because its cost is in the events rather than the time between them.
 
+**Logic testbench around the model.** The logic testbench takes cmp_out from the model's iref at 27 C and 3.3 V
+through the tester's 30 kohm, against vtrim plus a comparator offset, with the parameters in
+tb/model_parameters.svh. Its first run gave 7 failures, every one at a best code of 0. The check that a search
+ends within one LSB compared the 5-bit code with the best code minus one, and SystemVerilog makes that comparison
+unsigned, so the bound of -1 became a large number and codes 0 and 1 were refused. The code is now compared as
+an int, and `make logic-bench` at commit 1673778 gave 0 failures in 248 searches, 65 of them checked exactly
+against the best code.
+
+**A faults run repeats the specification.** `signoff run signoff/satbias.toml --only faults` runs the rows of the
+specification on a clean copy as well, to show each fault's row passing without the fault, so it costs most of a
+full sign-off. In a worktree without build/gds/bandgap.gds it failed fault_circuit, because the clean powerdown
+runs had no bandgap layout, while fault_logic was caught with 13 failures. Run `make layout` before it. A scratch
+configuration that holds only the logic_bench bench, the logic_failures row and fault_logic ran the faults check
+in 3 s at commit 5d2333e and gave the same catch.
+
 ## Crossed corners
 
 The sign-off corners pair the slow MOS devices with the low supply, the cold end and the worst-case passives and
