@@ -92,7 +92,9 @@ in the design, and the row or run that covers it. Rows are those of the sign-off
      - The datasheet's wafer-test procedure loads the found code and its two neighbours with code_load,
        measures iref at each and records the nearest. A part is rejected only if that code misses the
        reference limit.
-     - the datasheet's trim procedure; not simulated
+     - the datasheet's trim procedure; the logic testbench runs every search against the model's iref with a
+       drawn comparator offset (2.5 mV sigma) and checks that it ends within one LSB of the model's best code,
+       while the tester's neighbour check itself is not simulated
    * - 12
      - No bench checked that power-down pulls the bases low. A missing clamp leaves a base at 0.3 to 0.5 V
        while every row passes.
