@@ -908,6 +908,39 @@ any corner, and its wake-up there settles in 1.54 us with a 101.2% peak. That ca
 same corner are kept as findings rather than rows, because the locked corners pair the fast MOS devices with the
 high supply.
 
+### Rerun on the present design
+
+`make crossed` was run again at commit 47d4ec8, after the new OTA second stage, the drawn core's layout, the
+lower core-ready threshold and the loop testbenches' new operating point (the crossed configuration still takes the
+bandgap from its schematic). The make target stopped at the first call's failed run, so its startup call was made
+by hand (`signoff sim benches/crossed/crossed.toml startup --at ramp_time=1e-6 --samples 0`).
+
+| Testbench and figure | Row | ss_cold_high | ff_hot_low | sf | fs | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| function, iload_ma (found code) | 0.94 to 1.06 mA | 1.0055 (24) | 0.9964 (8) | 1.0045 (16) | 1.0047 (16) | 0.9944 (8) | 0.9992 (23) |
+| active, idd_ma | 1.2 mA, typical only | 0.915 | 1.000 | 0.965 | 0.966 | 1.093 | 0.848 |
+| powerdown, idd_ua | 1 uA | 0.0014 | 0.028 | 0.0021 | 0.0015 | 0.0013 | 0.035 |
+| wakeup, settle_us | 2 us | 1.437 | 1.222 | 1.187 | 1.183 | 1.088 | 1.313 |
+| wakeup, peak_pct | 105% | 100.09 | 100.15 | 100.11 | 100.08 | 100.08 | 100.22 |
+| logic_loss, idd_ua | 1 uA | 0.0005 | 0.029 | 0.0010 | 0.0019 | 0.0004 | 0.037 |
+| bandgap_loop, phase_margin_deg | 50 degrees | 78.42 | 76.67 | 78.68 | 78.50 | 73.78 | 82.21 |
+| channel_loop, phase_margin_deg | 50 degrees | 89.78 | 90.35 | 90.12 | 90.04 | 87.15 | failed |
+| comparator_offset, kickback_mv, nominal | 0.9 mV | 0.28 | 0.34 | 0.32 | 0.29 | 0.26 | 0.35 |
+| startup, iref_ua | 16.2 to 23.8 uA | 18.28 | 22.22 | 20.12 | 20.12 | 22.10 | 18.45 |
+| startup, release_na | 10 nA | under 0.0001 | 0.0058 | under 0.0001 | under 0.0001 | under 0.0001 | 0.0128 |
+| startup, load_peak_pct | 105% | 100.12 | 100.19 | 100.14 | 100.12 | 100.11 | 100.27 |
+| startup, hold_pct | 60%, slow only | 166.6 | 95.5 | 262.8 | 243.6 | 281.0 | 166.7 |
+
+Every SOA count of the run was 0, every base in power-down and after the loss of vdd_logic stayed under 0.3 uV,
+and active and powerdown at ss_cold_high now run through. The bandgap loop's lowest margin is 73.78 degrees
+(ss_bcs), so the 56.5 degrees that the first OTA gave at ff_hot_low is gone, and the hold point at ff_hot_low is
+95.5% instead of 56%. One run failed: channel_loop at ff_wcs found no operating point (Newton stopped with NaN in
+the npn13G2 self-heating limiter, dynamic gmin stepping failed, and the transient operating point stopped with
+timestep too small), although the power-up transient before it settled with iref at 18.45 uA. At commit 3d79e91 the
+same run converged through gmin stepping, before the core-ready gate's threshold moved. The channel loop's margin at
+ff_wcs is therefore not measured on the present design, and at the five other crossings it is 87.15 to 90.35
+degrees. This stays a finding of the crossed run, with no row, because the corner is outside the locked ones.
+
 ### Mended: the cold start at the highest supplies
 
 The active and powerdown testbenches took steps of up to 100 and 200 ns, and in the same crossed run the function
