@@ -4,8 +4,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/trim_logic.vvp
+OPENVAF ?= openvaf
+MODEL := build/model/satbias.osdi
 
-.PHONY: all deps logic gmid layout function test unit signoff plots logic-bench logic-reset startup-mismatch crossed clean
+.PHONY: all deps logic gmid layout model function test unit signoff plots logic-bench logic-reset startup-mismatch crossed model-trim model-temperature clean
 
 all: logic gmid layout function
 
@@ -43,6 +45,13 @@ layout: build/gds/bandgap.gds
 build/gds/bandgap.gds: layout/bandgap.py
 	$(PYTHON_EXE) layout/bandgap.py $@
 
+# Verilog-A model, compiled for any x86-64 host
+model: $(MODEL)
+
+$(MODEL): model/satbias.va
+	@mkdir -p $(dir $@)
+	$(OPENVAF) --target_cpu generic -o $@ $<
+
 # Main job: function bench at the typical corner
 function: logic
 	signoff sim signoff/satbias.toml function --corner typical
@@ -60,6 +69,15 @@ crossed: logic
 	signoff sim $(CROSSED) $(CROSSED_BENCHES) --out build/signoff/crossed/benches -j 2 --samples 0
 	signoff sim $(CROSSED) startup --at ramp_time=1e-6 --out build/signoff/crossed/startup -j 2 --samples 0
 
+# Long records of the model at each corner (outside CI)
+RECORDS := model/records.toml
+
+model-trim: model
+	signoff sim $(RECORDS) model_trim --corner typical,slow,fast --samples 0 -j 2 --out build/signoff/model_trim
+
+model-temperature: model
+	signoff sim $(RECORDS) model_temperature --corner typical,slow,fast --samples 0 -j 2 --out build/signoff/model_temperature
+
 plots: deps
 	$(PYTHON) tools/plots.py
 	$(PYTHON_EXE) layout/bandgap.py build/gds/bandgap.gds --png doc/plots/bandgap_layout.png
@@ -67,7 +85,7 @@ plots: deps
 unit: deps logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic layout
+signoff: logic layout model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
