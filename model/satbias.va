@@ -70,7 +70,7 @@ module satbias(vdd, vss, en, code4, code3, code2, code1, code0, search, iref,
         I(vss, iref) <+ enable * iref_value;
 
         // Sense each load's collector current as a branch current. OpenVAF drops a zero-volt branch between
-        // two pins, and a plain resistor's small voltage would sit inside the simulator's node tolerance.
+        // two pins, so each branch is 1 mohm in voltage form.
         V(sense_lna) <+ rsense * I(sense_lna);
         V(sense_mixer) <+ rsense * I(sense_mixer);
         V(sense_lo) <+ rsense * I(sense_lo);

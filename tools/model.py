@@ -255,7 +255,7 @@ def model_deck(header, netlist, vdd_logic, parameters, supply, code):
 def record_deck(header, parameters, supply, settings):
     """The model alone on ideal pin levels, one settling transient for each (temperature, code, search).
 
-    A DC operating point of the self-heating loads failed above about 90 C, so each point is a transient.
+    A DC operating point of the self-heating loads failed from 90 C up, so each point is a transient.
     """
     level = 1.2
     bits = ["code4", "code3", "code2", "code1", "code0"]

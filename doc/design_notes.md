@@ -878,3 +878,135 @@ signoff/satbias.toml active powerdown --corner slow`) gave the same figures.
 The 56% hold point at ff_hot_low is not a miss, because the hold row asks for 60% only at ss and -40 C, where the
 OTA's input difference is smallest, and the core started with every figure of that corner in range. It stays in
 this note as a finding, with the 56.5 degree loop margin at the same corner.
+
+## Model
+
+The Verilog-A model in `model/satbias.va` stands in for the macro in long records and gives the logic testbench
+its currents. It has the form of the architecture's model, with the DAC's factor of 2 and its half-LSB cell
+written out:
+
+    icore  = I_0 (1 + a1 dT + a2 dT^2) (1 + s (vdd - 3.3))
+    iref   = 2 icore (64 + code + h) / (64.5 + code_0)
+    I_load = N iref (1 + b1 dT + b2 dT^2)
+
+Here dT is the simulator's temperature less 27 C, and h is 0.5 while search is low and 0 while it is high.
+`make model` compiles it with OpenVAF into `build/model/satbias.osdi`, and a deck loads it with `pre_osdi` in its
+control section. iref is sourced into its pin. Each base is driven from a source behind 200 ohm, which the model
+servoes until the collector current of that base's load equals I_load, as the channel's replica loop does. The
+load's collector current therefore passes through the model, so it has five pins more than the macro.
+
+| Pin | Function |
+|---|---|
+| vdd, vss, en, code4 to code0, search, iref | as on the macro, logic pins at a 0.6 V threshold |
+| base_lna, base_mixer, base_lo, base_pa | base drive through 200 ohm, one load each |
+| coll_lna, coll_mixer, coll_lo, coll_pa | collector of each load, sensed through 1 mohm |
+| coll_ref | collector supply of the loads (1.5 V in the testbenches) |
+
+With en low, iref is zero and every drive falls to vss with a time constant of 0.4 us.
+
+### Parameters
+
+The model bench (`tools/model.py`, bench `model`) fits the parameters at the corner being judged, on every run.
+Its block deck holds the extracted bandgap with an ammeter on icore into the DAC, the DAC at code 16 with the
+half-LSB cell on into the mirror, iref into the tester's 30 kohm, and the lna channel on the mirror's 1:5 leg
+with its ten-unit load. The mirror's other three legs end on a 1 V source. Each of its five points is a short
+transient that powers up with en high and takes the mean of 10.5 to 11.5 us, which must agree with the mean of
+8.5 to 9.5 us within 0.02%. A point whose icore is under 5 uA or whose iref is under 10 uA fails the run,
+because the core can also rest in its zero state.
+
+| Parameter | Taken from |
+|---|---|
+| I_0, a1, a2 | icore at -40, 27 and 125 C and 3.3 V, a quadratic through the three points |
+| s | icore at 27 C and 3.0 and 3.6 V |
+| code_0 | iref against icore at 27 C and 3.3 V |
+| N, b1, b2 | I_load against iref at -40, 27 and 125 C and 3.3 V |
+
+The bench then picks the model's code for 20 uA at 27 C and 3.3 V, runs the whole macro on transistors with that
+code on its pins at -40, 27 and 125 C at the corner's supply (as the trimmed points do), and runs the model in the
+same place with the same timing. iload_error_pct is the largest difference of the four load currents over the
+three temperatures, as a share of the transistors' current.
+
+These are the parameters of `signoff sim signoff/satbias.toml model --corner typical,slow,fast --samples 0 -j 2
+--out build/signoff/model` at commit bb04487.
+
+| Parameter | typical | slow | fast |
+|---|---|---|---|
+| I_0 | 10.030 uA | 9.1765 uA | 11.091 uA |
+| a1 | 4.935e-5 /C | 6.406e-5 /C | 4.111e-5 /C |
+| a2 | -5.526e-7 /C^2 | -5.539e-7 /C^2 | -5.511e-7 /C^2 |
+| s | 3.46e-4 /V | 3.86e-4 /V | 3.11e-4 /V |
+| code_0 | 15.772 | 15.790 | 15.752 |
+| N | 49.937 | 49.904 | 49.967 |
+| b1 | -2.417e-5 /C | -2.521e-5 /C | -2.433e-5 /C |
+| b2 | 4.7e-10 /C^2 | -2.17e-8 /C^2 | 2.18e-8 /C^2 |
+| Code for 20 uA | 16 | 23 | 8 |
+
+`python3 tools/model.py svh --out tb/model_parameters.svh` writes I_0, code_0 and N of the typical run as
+SystemVerilog localparams, with the run folder and commit in its first line.
+
+### Agreement
+
+The same run gave these figures, with the run time of each corner's run taken from its folder.
+
+| Corner | Supply | Code | iload_error_pct | Worst point | Run time |
+|---|---|---|---|---|---|
+| typical | 3.3 V | 16 | 0.0845% | 125 C, 1.00173 mA against 1.00257 mA | 58 s |
+| slow | 3.0 V | 23 | 0.1353% | 125 C, 0.99629 mA against 0.99764 mA | 57 s |
+| fast | 3.6 V | 8 | 0.1124% | -40 C, 0.99786 mA against 0.99674 mA | 53 s |
+
+The row's limit is 1.5%. Most of the difference is the DAC and mirror ratio, which the form holds at its 27 C
+value. In the block runs iref rose against icore by 0.09% from 27 to 125 C at typical, and the four channels of
+the transistors agreed with each other to six digits. `signoff run signoff/satbias.toml --only =spec
+--items=model_agreement -j 2` gave the same three figures, in 74 to 79 s a run, and found nothing failing under
+the pending row, which was then removed. In the transistor deck a temperature costs about 1250 time steps and
+13 s (typical, 27 C, run by hand), most of them on the supply ramp and the settling after it, and a point of the
+block deck about 3 s.
+
+### Planted fault
+
+fault_circuit_model (`tests/faults/circuit_mirror_leg.patch`) puts the drain of one source unit of the pa
+channel's 1:5 leg on the lo channel's leg, so the pa leg gives four units of current and the lo leg six. The block
+deck uses only the lna leg, so the parameters do not see it. `signoff run signoff/satbias.toml --only faults -j 2`
+caught it, with model_agreement at 24.29 to 24.42% at the three corners, in 203 s. The same command then started
+its clean reference run of every row at -j 1, which was stopped, and the clean row is shown by the run above.
+
+### Long records
+
+`make model-trim` and `make model-temperature` run the records configuration `model/records.toml` (outside CI) at
+the three corners. Each run fits the parameters with the same block deck and then runs the model alone, on ideal
+pin levels, with a short transient for each point (a DC operating point of the self-heating loads failed above
+85 C). The CSV files are `build/model/trim_CORNER.csv` and `build/model/temperature_CORNER.csv`. These figures
+come from runs at commit bb04487, and no point failed.
+
+| Record | typical | slow | fast |
+|---|---|---|---|
+| Trim, 32 codes at 27 C and 3.3 V, iref | 16.119 to 23.866 uA | 14.744 to 21.830 uA | 17.828 to 26.396 uA |
+| Trim, load current | 0.8049 to 1.1918 mA | 0.7358 to 1.0894 mA | 0.8908 to 1.3189 mA |
+| Trim, iref with search high | 15.994 to 23.741 uA | 14.629 to 21.715 uA | 17.689 to 26.258 uA |
+| Temperature, -40 to 125 C in 5 C steps, supply and code | 3.3 V, 16 | 3.0 V, 23 | 3.6 V, 8 |
+| Temperature, iref | 20.001 to 20.139 uA | 19.863 to 20.036 uA | 19.936 to 20.056 uA |
+| Temperature, load current | 1.0004 to 1.0049 mA | 0.9928 to 0.9987 mA | 0.9979 to 1.0015 mA |
+
+The load current peaks at 50, 60 and 40 C at typical, slow and fast. The trim record took 59 s and the
+temperature record 47 s for the three corners with `-j 2`.
+
+### Failures met
+
+**Sense branch dropped by OpenVAF.** The first model sensed each load's collector through a zero-volt branch
+(`V(sense) <+ 0`). In an operating point with a simple npn load, the collector sat at 0.08 V instead of 1.5 V
+and the base at 1.31 V, because OpenVAF had dropped the branch between the two pins. The branch is now 1 mohm in
+voltage form, so its current is one of the simulator's unknowns and is held to the current tolerance.
+
+**Algebraic servo in a transient.** A servo that set each drive directly by the collector current error solved
+in an operating point, but in the bench's transient at -40 C the lna load's base ran off to -4 MV while the
+sensed current crept up by 0.4% in 34 us, and with a simple npn load the transient stopped at its first step with
+"timestep too small". The collector current follows the base charge, so such a servo asks the drive to move
+that charge at once. The servo now integrates the error (cservo, about 60 ns at 1 mA) and is still exact at DC.
+The same point then gave 1.00038 mA at every time after 11 us, which is what the equation gives.
+
+**Operating point of the model at 125 C.** The model deck first solved each temperature with an operating point.
+At typical it solved -40 and 27 C, but at 125 C the load npn13G2 units failed in gmin and source stepping. The
+model deck now uses the transistor deck's transients, and the long records use a transient for each point too.
+
+**Reset in a deck with the compiled model.** `alterparam` followed by `reset` left ngspice with "incomplete or
+empty netlist" in the model deck. Only the block deck changes its supply, so only it re-reads its circuit.
