@@ -4,8 +4,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/trim_logic.vvp
+OPENVAF ?= openvaf
+MODEL := build/model/satbias.osdi
 
-.PHONY: all deps logic gmid layout function test unit signoff plots area noise logic-bench logic-reset startup-mismatch crossed clean
+.PHONY: all deps logic gmid layout model function test unit signoff plots area noise logic-bench logic-reset startup-mismatch crossed model-trim model-temperature clean
 
 all: logic gmid layout function
 
@@ -48,6 +50,13 @@ layout: build/gds/bandgap.gds
 build/gds/bandgap.gds: layout/bandgap.py
 	$(PYTHON_EXE) layout/bandgap.py $@
 
+# Verilog-A model, compiled for any x86-64 host
+model: $(MODEL)
+
+$(MODEL): model/satbias.va
+	@mkdir -p $(dir $@)
+	$(OPENVAF) --target_cpu generic -o $@ $<
+
 # Main job: function bench at the typical corner
 function: logic
 	signoff sim signoff/satbias.toml function --corner typical
@@ -75,6 +84,15 @@ AREA_RUN ?= build
 area:
 	$(PYTHON_EXE) tools/area.py --report $(AREA_RUN)/signoff/bandgap/report.json --flow $(AREA_RUN)/flow
 
+# Long records of the model at each corner (outside CI)
+RECORDS := model/records.toml
+
+model-trim: model
+	signoff sim $(RECORDS) model_trim --corner typical,slow,fast --samples 0 -j 2 --out build/signoff/model_trim
+
+model-temperature: model
+	signoff sim $(RECORDS) model_temperature --corner typical,slow,fast --samples 0 -j 2 --out build/signoff/model_temperature
+
 # Datasheet plots from a signoff run of signoff/satbias.toml (PLOT_RUN), and the layout plot
 PLOT_RUN ?= build/signoff/satbias
 
@@ -85,7 +103,7 @@ plots: deps
 unit: deps logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic layout
+signoff: logic layout model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
