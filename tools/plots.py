@@ -13,13 +13,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typical", "slow", "fast"]
 COLOURS = {"typical": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
 
 # Lines that the model bench prints at each temperature point
-MODEL_LINES = ("temp_c", "iload_model_ma", "iload_transistor_ma")
+MODEL_LINES = ("iload_model_lna_ma", "iload_transistors_lna_ma")
 
 
 def trimmed_points(log_text):
@@ -90,12 +91,12 @@ def plot_wakeup(runs, out):
 
 
 def model_points(log_text):
-    """(temperatures, model currents, transistor currents) of a model bench's log, in its order."""
+    """(temperatures, model currents, transistor currents) of the LNA output in a model bench's log."""
     columns = [measure.printed(log_text, name) for name in MODEL_LINES]
-    if len({len(column) for column in columns}) != 1 or len(columns[0]) < 2:
+    if any(len(column) != len(model.TEMPERATURES) for column in columns):
         counts = ", ".join(f"{name} {len(column)}" for name, column in zip(MODEL_LINES, columns))
         raise measure.MeasureError(f"the model log's points are incomplete ({counts})")
-    return columns
+    return [list(model.TEMPERATURES), *columns]
 
 
 def plot_model(runs, out):

@@ -193,6 +193,9 @@ is on the pending list in `signoff/pending`.
 | `make test` | runs the unit tests of the project's measurement code, then `signoff run` on each configuration in `signoff/` |
 | `make gmid` | sweeps the four MOS devices and writes the gm/ID tables to `build/gmid/` |
 | `make layout` | draws the bandgap cell from the kit's PCells into `build/gds/bandgap.gds` |
+| `make model` | compiles the Verilog-A model `model/satbias.va` with OpenVAF into `build/model/satbias.osdi` |
+| `make model-trim` | runs the model over all 32 codes at 27 C and 3.3 V at each corner, with parameters from that corner's block runs (outside CI) |
+| `make model-temperature` | runs the model from -40 to 125 C in 5 C steps at each corner (outside CI) |
 | `make plots` | redraws the datasheet plots from the last `signoff run` (or the run folder in `PLOT_RUN`), and the layout plot |
 | `make noise` | runs .noise at each base output at the three corners (outside CI) |
 | `make area` | estimates the macro's area from the drawn core's and the logic flow's reports of the last `make test` |
