@@ -182,7 +182,7 @@ the nearest. Reject the part when trim_error is high, or when the recorded code 
 
 ## Using the repository
 
-You need the tools of the chip machine (ngspice 45 with d_cosim and Icarus, the IHP SG13G2 PDK in `$PDK_ROOT`)
+You need the tools of the chip machine (ngspice 45 with d_cosim and Icarus, OpenVAF, the IHP SG13G2 PDK in `$PDK_ROOT`)
 and `signoff`. `signoff` is the project's sign-off tool, installed on the machine, not part of this repository.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed
 is on the pending list in `signoff/pending`.
