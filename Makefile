@@ -103,17 +103,12 @@ plots: deps
 unit: deps logic
 	$(PYTHON) -m pytest -q tests
 
-# Simulations at a time in the sign-off. On the 8-core CI machine eight at once made each run about 1.6 times
-# slower than alone, so above four cores three quarters of them are used.
-CORES := $(shell nproc)
-JOBS ?= $(shell if [ $(CORES) -gt 4 ]; then echo $$(( $(CORES) * 3 / 4 )); else echo $(CORES); fi)
-
 signoff: logic layout model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
-	  echo "signoff run -j $(JOBS) $$config"; \
-	  signoff run -j $(JOBS) $$config || exit $$?; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit $$?; \
 	done
 
 test: unit signoff

@@ -196,12 +196,17 @@ def block_deck(header, netlist, vdd_logic, conditions):
         ".endc", ".end"]) + "\n"
 
 
-def circuit_deck(header, netlist, vdd_logic, supply, code):
-    """The whole macro on transistors with a code on its pins, as in the trimmed points."""
+def output_measures(load_current):
+    """(measure lines, saved vectors) of iref and of each load current, named by load_current's {name}."""
     measures = window_measures("iref_ua", "v(iref)", f"/ {TESTER_OHM:g} * 1e6")
     for name in CHANNELS:
-        measures += window_measures("iload_ma", f"i(v.xloads.vc_{name})", "* 1e3", f"_{name}")
-    probes = ["v(iref)", *(f"i(v.xloads.vc_{name})" for name in CHANNELS)]
+        measures += window_measures("iload_ma", load_current.format(name=name), "* 1e3", f"_{name}")
+    return measures, ["v(iref)", *(load_current.format(name=name) for name in CHANNELS)]
+
+
+def circuit_deck(header, netlist, vdd_logic, supply, code):
+    """The whole macro on transistors with a code on its pins, as in the trimmed points."""
+    measures, probes = output_measures("i(v.xloads.vc_{name})")
     return "\n".join([
         *opening("satbias on transistors for the model", header, netlist, TEMPERATURES[0]),
         f'.include "{ROOT}/circuits/satbias_analog.sp"',
@@ -233,10 +238,7 @@ def model_lines(parameters):
 
 def model_deck(header, netlist, vdd_logic, parameters, supply, code):
     """The model with the fixture's tester and loads, timed as the transistor deck."""
-    measures = window_measures("iref_ua", "v(iref)", f"/ {TESTER_OHM:g} * 1e6")
-    for name in CHANNELS:
-        measures += window_measures("iload_ma", f"i(vload_{name})", "* 1e3", f"_{name}")
-    probes = ["v(iref)", *(f"i(vload_{name})" for name in CHANNELS)]
+    measures, probes = output_measures("i(vload_{name})")
     return "\n".join([
         *opening("satbias model in the macro's place", header, netlist, TEMPERATURES[0]),
         f".param supply = {supply}",

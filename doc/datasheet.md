@@ -11,7 +11,7 @@ spreads the load current much further (see Load current under mismatch). Power-d
 draws under 1 uA from vdd.
 
 The figures in this datasheet come from the runs named beside them. Most come from the clean-clone `.ci/run` of
-commit 1310ee3 (called CI 1310ee3 in the tables), which ran `signoff run` on both configurations in ngspice 45
+commit facea09 (called CI facea09 in the tables), which ran `signoff run` on both configurations in ngspice 45
 with the IHP SG13G2 PDK.
 
 ## Operating conditions
@@ -82,67 +82,66 @@ blocks from their schematics with estimated wire loads (origin "macro" below). s
 the schematic". The worst figure is the one furthest toward the limit over every corner and condition of the row,
 and the range over the same runs follows in parentheses where it helps.
 
-In CI 1310ee3 the drawn core's configuration ended SIGNOFF PASS and the macro's configuration ended SIGNOFF FAIL.
-The macro failed because two of the 20 mismatch runs of startup_mismatch gave no value (see the design notes,
-Records), and model_agreement is open because the model is not built yet.
+In CI facea09 both configurations ended SIGNOFF PASS, with every row met and every planted fault caught. The one
+row missed is the stretch row under mismatch, which gates nothing.
 
 | Row | Limit | Worst figure | Corner | Origin | Run | Status |
 |---|---|---|---|---|---|---|
-| function_typical, load current after power-up, search and enable | 0.94 to 1.06 mA | 1.0046 mA | typical | macro | CI 1310ee3 | met |
-| function, the same at every corner | 0.94 to 1.06 mA | 1.0046 mA (0.9979 to 1.0046) | typical | macro | CI 1310ee3 | met |
-| reference_trimmed, iref after one trim, -40 to 125 C, 3.0 and 3.6 V | 19.2 to 20.8 uA | 19.853 uA (19.853 to 20.136) | slow | macro | CI 1310ee3 | met |
-| load_trimmed, load current after one trim, same points | 0.94 to 1.06 mA | 0.9929 mA (0.9929 to 1.0051) | slow | macro | CI 1310ee3 | met |
-| reference_trimmed_mismatch, 20 samples (stretch) | 19.6 to 20.4 uA | 19.359 uA (19.359 to 20.441) | slow, sample 17 | macro | CI 1310ee3 | missed, 5 of 120 values outside |
-| wakeup_settling, to 2% after en | at most 2 us | 1.828 us (1.100 to 1.828) | slow | macro | CI 1310ee3 | met |
-| wakeup_overshoot, highest load after en | at most 105% | 100.17% | fast | macro | CI 1310ee3 | met |
-| powerdown_current, vdd in power-down, loads excluded | at most 1 uA | 0.035 uA | fast | macro | CI 1310ee3 | met |
-| active_current, vdd when enabled, load collectors excluded | at most 1.2 mA | 0.966 mA | typical | macro | CI 1310ee3 | met |
-| trim_search, found code against the best code | at most 1 LSB | 0 LSB | every corner | macro | CI 1310ee3 | met |
-| startup, untrimmed iref after a 1 us or 1 ms ramp | 16.2 to 23.8 uA | 22.249 uA (18.259 to 22.249) | fast | macro | CI 1310ee3 | met |
-| startup_release, kick current once settled | at most 10 nA | 0.0098 nA | fast | macro | CI 1310ee3 | met |
-| startup_mismatch, 10 samples, both ramps | 16.2 to 23.8 uA | 17.459 uA in the 18 runs that gave a value (17.459 to 19.950) | slow | macro | CI 1310ee3 | failed, no value from the 1 ms runs of samples 6 and 8 |
-| bandgap_stability, phase margin | at least 50 degrees | 73.03 degrees (73.03 to 74.08) | fast | macro | CI 1310ee3 | met |
-| channel_stability, phase margin | at least 50 degrees | 89.59 degrees (89.59 to 90.60) | slow | macro | CI 1310ee3 | met |
-| comparator_offset, sigma of 30 samples | at most 2.5 mV | 0.999 mV (0.792 to 0.999) | fast | macro | CI 1310ee3 | met |
-| model_agreement | at most 1.5% | see the model section | | model | | open, model not built |
-| logic_failures, self-checking testbench | 0 | 0 | | RTL | CI 1310ee3 | met |
-| logic_cases, searches checked | at least 200 | 250 | | RTL | CI 1310ee3 | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | RTL | CI 1310ee3 | met |
-| logic_setup_slack, 5% derate | at least 0 ns | 797.93 ns | slow library | routed logic | CI 1310ee3 | met |
-| logic_hold_slack, 5% derate | at least 0 ns | 0.088 ns | fast library | routed logic | CI 1310ee3 | met |
-| logic_routing, router violations | 0 | 0 | | routed logic | CI 1310ee3 | met |
-| core_stability, drawn core alone | at least 50 degrees | 73.31 degrees (73.31 to 74.37) | fast | extracted layout | CI 1310ee3 | met |
-| DRC and LVS of the drawn core | 0 errors, match | 0 errors, match | | layout | CI 1310ee3 | met |
+| function_typical, load current after power-up, search and enable | 0.94 to 1.06 mA | 1.0046 mA | typical | macro | CI facea09 | met |
+| function, the same at every corner | 0.94 to 1.06 mA | 1.0046 mA (0.9979 to 1.0046) | typical | macro | CI facea09 | met |
+| reference_trimmed, iref after one trim, -40 to 125 C, 3.0 and 3.6 V | 19.2 to 20.8 uA | 19.853 uA (19.853 to 20.136) | slow | macro | CI facea09 | met |
+| load_trimmed, load current after one trim, same points | 0.94 to 1.06 mA | 0.9929 mA (0.9929 to 1.0051) | slow | macro | CI facea09 | met |
+| reference_trimmed_mismatch, 20 samples (stretch) | 19.6 to 20.4 uA | 19.359 uA (19.359 to 20.441) | slow, sample 17 | macro | CI facea09 | missed, 5 of 120 values outside |
+| wakeup_settling, to 2% after en | at most 2 us | 1.828 us (1.100 to 1.828) | slow | macro | CI facea09 | met |
+| wakeup_overshoot, highest load after en | at most 105% | 100.17% | fast | macro | CI facea09 | met |
+| powerdown_current, vdd in power-down, loads excluded | at most 1 uA | 0.035 uA | fast | macro | CI facea09 | met |
+| active_current, vdd when enabled, load collectors excluded | at most 1.2 mA | 0.966 mA | typical | macro | CI facea09 | met |
+| trim_search, found code against the best code | at most 1 LSB | 0 LSB | every corner | macro | CI facea09 | met |
+| startup, untrimmed iref after a 1 us or 1 ms ramp | 16.2 to 23.8 uA | 22.249 uA (18.259 to 22.249) | fast | macro | CI facea09 | met |
+| startup_release, kick current once settled | at most 10 nA | 0.0098 nA | fast | macro | CI facea09 | met |
+| startup_mismatch, 10 samples, both ramps | 16.2 to 23.8 uA | 17.459 uA (17.459 to 19.950) | slow, sample 6 | macro | CI facea09 | met |
+| bandgap_stability, phase margin | at least 50 degrees | 73.03 degrees (73.03 to 74.08) | fast | macro | CI facea09 | met |
+| channel_stability, phase margin | at least 50 degrees | 89.59 degrees (89.59 to 90.60) | slow | macro | CI facea09 | met |
+| comparator_offset, sigma of 30 samples | at most 2.5 mV | 0.999 mV (0.792 to 0.999) | fast | macro | CI facea09 | met |
+| model_agreement, model against transistors over temperature | at most 1.5% | 0.135% (0.085 to 0.135) | slow | model and macro | CI facea09 | met |
+| logic_failures, self-checking testbench | 0 | 0 | | RTL around the model | CI facea09 | met |
+| logic_cases, searches checked against the model's best code | at least 200 | 248 | | RTL around the model | CI facea09 | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | RTL | CI facea09 | met |
+| logic_setup_slack, 5% derate | at least 0 ns | 797.93 ns | slow library | routed logic | CI facea09 | met |
+| logic_hold_slack, 5% derate | at least 0 ns | 0.088 ns | fast library | routed logic | CI facea09 | met |
+| logic_routing, router violations | 0 | 0 | | routed logic | CI facea09 | met |
+| core_stability, drawn core alone | at least 50 degrees | 73.31 degrees (73.31 to 74.37) | fast | extracted layout | CI facea09 | met |
+| DRC and LVS of the drawn core | 0 errors, match | 0 errors, match | | layout | CI facea09 | met |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst figure | Corner | Origin | Run | Status |
 |---|---|---|---|---|---|---|
-| powerdown_bases, base voltage after en falls | at most 50 mV | 0.00025 mV | fast | macro | CI 1310ee3 | met |
-| powerdown_loads, load current after en falls | at most 1 uA | 0.0009 uA | fast | macro | CI 1310ee3 | met |
-| powerdown_bases_cold_high, ss and -40 C at 3.6 V | at most 50 mV | 0.00002 mV | slow, 3.6 V | macro | CI 1310ee3 | met |
-| active_current_cold_high, ss and -40 C at 3.6 V | at most 1.2 mA | 0.915 mA | slow, 3.6 V | macro | CI 1310ee3 | met |
-| iref_open_error, trim_error with iref open | at least 1 | 1 | typical | macro | CI 1310ee3 | met |
-| startup_hold, core current when the kick lets go | at least 60% | 99.88% (99.88 to 178.99) | slow, 1 ms ramp | macro | CI 1310ee3 | met |
-| startup_overshoot, load peak on a supply ramp with en high | at most 105% | 100.21% | fast, 1 us ramp | macro | CI 1310ee3 | met |
-| supply_ripple, 100 mV p-p on vdd at 10 kHz, 1 MHz and 10 MHz | at most 2% p-p | 1.275% | slow, 10 MHz | macro | CI 1310ee3 | met |
-| logic_loss_bases, base voltage after vdd_logic is lost | at most 50 mV | 0.00025 mV | fast | macro | CI 1310ee3 | met |
-| logic_loss_current, vdd current after vdd_logic is lost | at most 1 uA | 0.036 uA | fast | macro | CI 1310ee3 | met |
-| logic_loss_pin, current into the lost vdd_logic pin | at most 0.1 uA | 0.00005 uA | slow | macro | CI 1310ee3 | met |
-| startup_soa, powerdown_soa, wakeup_soa, logic_loss_soa | 0 warnings | 0 | every corner | macro | CI 1310ee3 | met |
-| comparator_kickback on iref, 30 samples | at most 0.9 mV | 0.483 mV (0.179 to 0.483) | fast, sample 2 | macro | CI 1310ee3 | met |
+| powerdown_bases, base voltage after en falls | at most 50 mV | 0.00025 mV | fast | macro | CI facea09 | met |
+| powerdown_loads, load current after en falls | at most 1 uA | 0.0009 uA | fast | macro | CI facea09 | met |
+| powerdown_bases_cold_high, ss and -40 C at 3.6 V | at most 50 mV | 0.00002 mV | slow, 3.6 V | macro | CI facea09 | met |
+| active_current_cold_high, ss and -40 C at 3.6 V | at most 1.2 mA | 0.915 mA | slow, 3.6 V | macro | CI facea09 | met |
+| iref_open_error, trim_error with iref open | at least 1 | 1 | typical | macro | CI facea09 | met |
+| startup_hold, core current when the kick lets go | at least 60% | 99.88% (99.88 to 178.99) | slow, 1 ms ramp | macro | CI facea09 | met |
+| startup_overshoot, load peak on a supply ramp with en high | at most 105% | 100.21% | fast, 1 us ramp | macro | CI facea09 | met |
+| supply_ripple, 100 mV p-p on vdd at 10 kHz, 1 MHz and 10 MHz | at most 2% p-p | 1.275% | slow, 10 MHz | macro | CI facea09 | met |
+| logic_loss_bases, base voltage after vdd_logic is lost | at most 50 mV | 0.00025 mV | fast | macro | CI facea09 | met |
+| logic_loss_current, vdd current after vdd_logic is lost | at most 1 uA | 0.036 uA | fast | macro | CI facea09 | met |
+| logic_loss_pin, current into the lost vdd_logic pin | at most 0.1 uA | 0.00005 uA | slow | macro | CI facea09 | met |
+| startup_soa, powerdown_soa, wakeup_soa, logic_loss_soa | 0 warnings | 0 | every corner | macro | CI facea09 | met |
+| comparator_kickback on iref, 30 samples | at most 0.9 mV | 0.483 mV (0.179 to 0.483) | fast, sample 2 | macro | CI facea09 | met |
 
 The supply ripple reaches the loads as 0.022 to 0.027% p-p at 10 kHz, 0.90 to 1.05% at 1 MHz and 0.93 to 1.28% at
-10 MHz over the three corners (CI 1310ee3). The phase margins were found at unity-gain frequencies of 2.3 to
+10 MHz over the three corners (CI facea09). The phase margins were found at unity-gain frequencies of 2.3 to
 4.0 MHz for the bandgap loop and 102 to 114 MHz for the channel loops, and of 2.3 to 3.1 MHz for the drawn core
-alone (CI 1310ee3).
+alone (CI facea09).
 
 ## Errors before and after trim
 
 Before trim the macro runs at mid-scale code 16. The reference is taken from the start-up testbench and the load
 current from the end of the wake-up testbench, both at code 16 and at each corner's own temperature and supply.
 After trim the range is that of the trimmed testbench at the corner's process, over -40, 27 and 125 C and 3.0
-and 3.6 V, with the code that the co-simulated search found at 27 C and 3.3 V. Every figure is from CI 1310ee3.
+and 3.6 V, with the code that the co-simulated search found at 27 C and 3.3 V. Every figure is from CI facea09.
 
 | Corner | Found code | iref before trim | Error | iref after trim | Error | Load before trim | Error | Load after trim | Error |
 |---|---|---|---|---|---|---|---|---|---|
@@ -153,7 +152,7 @@ and 3.6 V, with the code that the co-simulated search found at 27 C and 3.3 V. E
 ## Load current under mismatch
 
 No row of the specification judges the load current under mismatch, and the spread is wide. The trimmed testbench
-ran 20 mismatch samples at the slow corner in CI 1310ee3, and all 20 gave figures. Over their 480 load currents
+ran 20 mismatch samples at the slow corner in CI facea09, and all 20 gave figures. Over their 480 load currents
 (4 channels, 6 points, 20 samples) the load ran from 0.787 to 1.305 mA, with a sigma of 10.4% over the 80
 channels at each point. 248 of the 480 values, and 45 of the 80 channels at one point or more, lie outside
 0.94 to 1.06 mA. The trimmed reference of the same samples ran from 19.36 to 20.44 uA.
@@ -168,7 +167,7 @@ replica error. A replica of several separate instances would narrow the spread, 
 The noise figures come from ngspice's small-signal `.noise` analysis of the whole macro, with the bandgap
 extracted and the other blocks from their schematics. ngspice has no periodic noise analysis, and the clocked
 comparator is off during the analysis (search and cmp_clk low), as it is in normal operation after trim. Each
-corner runs trimmed, with the code that its trimmed testbench found in CI 1310ee3. The operating point is seeded
+corner runs trimmed, with the code that its trimmed testbench found in CI facea09. The operating point is seeded
 from a settled power-up transient, as in the loop testbenches, and the mirror and channels are enabled by en
 directly in place of the core-ready gate, whose output is a static rail once enabled. The load current noise is
 that of each load's collector current (ten units at 1.5 V).
@@ -194,7 +193,7 @@ mirror gave 15.3 nV/rtHz and that of the DAC 12.1 nV/rtHz at the LNA base at typ
 ## Area
 
 The drawn bandgap core, with its OTA and start-up, measures 188.65 x 124.92 um (23565 um2, from the
-signoff report of the drawn core's configuration in CI 1310ee3). The other blocks are not drawn, so the macro's
+signoff report of the drawn core's configuration in CI facea09). The other blocks are not drawn, so the macro's
 area is an estimate made by `tools/area.py` (`make area`) from the same run's reports. Each block's device area
 is the sum of MOS W x L (W is the width of all fingers in the kit's models), rppd w x l times its b + 1
 segments, cap_cmim and isolbox w x l, and 47.64 um2 for each npn13G2 unit, which is the bounding box of the kit's PCell with
@@ -216,19 +215,54 @@ flow (140 x 140 um), which holds 2943 um2 of standard cells at 31% of its core.
 | trim_logic (routed die) | 1 | 2943 um2 of cells | 19600 um2 | 19600 um2 |
 | Macro | | | | 179515 um2 (0.18 mm2) |
 
-The estimate was printed by `make area AREA_RUN=DIR`, where DIR is the `build` folder of CI 1310ee3. Note that 90% of each channel's device area is cap_cmim (5405 of 6009
+The estimate was printed by `make area AREA_RUN=DIR`, where DIR is the `build` folder of CI facea09. Note that 90% of each channel's device area is cap_cmim (5405 of 6009
 um2), whose routing differs from that of the transistors and resistors that set the core's factor, so the
 channels' figure is the least certain.
 
 ## Model
 
-The Verilog-A model and its testbench are not built yet. Their figures will go here and are not estimated.
+`model/satbias.va` is a Verilog-A model of the macro for long records and for your own system simulations
+(`make model` compiles it with OpenVAF). It gives iref and each load's collector current as
 
-| Figure | typical | slow | fast | Run |
-|---|---|---|---|---|
-| model_agreement, model against transistors (at most 1.5%) | not run | not run | not run | none yet |
-| Trim characteristic over the 32 codes | not run | not run | not run | none yet |
-| Load current from -40 to 125 C in 5 C steps | not run | not run | not run | none yet |
+    icore  = I_0 (1 + a1 dT + a2 dT^2) (1 + s (vdd - 3.3))
+    iref   = 2 icore (64 + code + h) / (64.5 + code_0)
+    I_load = N iref (1 + b1 dT + b2 dT^2)
+
+where dT is the temperature less 27 C and h is 0.5 while search is low (the half-LSB cell on). Each base is
+driven through 200 ohm until its load's collector current equals I_load, so the model has the macro's pins plus
+one collector pin for each load and the loads' collector supply. With en low, iref is zero and every base falls
+to vss. The model bench fits the parameters at each corner from short runs of the blocks (the extracted bandgap
+into the DAC and the mirror, and one channel with its load), then compares the model with the whole macro on
+transistors at -40, 27 and 125 C at the corner's supply, with the code that the model finds for 20 uA.
+
+| Parameter | typical | slow | fast |
+|---|---|---|---|
+| I_0 | 10.030 uA | 9.1765 uA | 11.091 uA |
+| a1 | 4.935e-5 /C | 6.406e-5 /C | 4.111e-5 /C |
+| a2 | -5.526e-7 /C2 | -5.539e-7 /C2 | -5.511e-7 /C2 |
+| s | 3.46e-4 /V | 3.86e-4 /V | 3.11e-4 /V |
+| code_0 | 15.772 | 15.790 | 15.752 |
+| N | 49.937 | 49.904 | 49.967 |
+| b1 | -2.417e-5 /C | -2.521e-5 /C | -2.433e-5 /C |
+| b2 | 4.7e-10 /C2 | -2.17e-8 /C2 | 2.18e-8 /C2 |
+| Model's code for 20 uA | 16 | 23 | 8 |
+
+The parameters above are from `signoff sim signoff/satbias.toml model --corner typical,slow,fast --samples 0` at
+commit bb04487. model_agreement, the worst difference between the model and the transistors over the four
+outputs and three temperatures, was 0.085% at typical, 0.135% at slow and 0.112% at fast in
+CI facea09, against at most 1.5%. The model plot below shows the LNA output.
+
+Two records are too long for CI and run on the model, with the parameters of each corner's block runs, by
+`make model-trim` and `make model-temperature` (at commit bb04487, every point ran).
+
+| Record | typical | slow | fast |
+|---|---|---|---|
+| iref over the 32 codes at 27 C and 3.3 V, search low | 16.119 to 23.866 uA | 14.744 to 21.830 uA | 17.828 to 26.396 uA |
+| Load current over the 32 codes | 0.8049 to 1.1918 mA | 0.7358 to 1.0894 mA | 0.8908 to 1.3189 mA |
+| Load current from -40 to 125 C in 5 C steps, trimmed code, corner's supply | 1.0004 to 1.0049 mA | 0.9928 to 0.9987 mA | 0.9979 to 1.0015 mA |
+
+The code range spans -20% to +19% around mid-scale at every corner, so an untrimmed reference from 8.7% low
+(slow) to 11.2% high (fast) is trimmed with room to spare.
 
 ## Plots
 
@@ -237,17 +271,20 @@ The Verilog-A model and its testbench are not built yet. Their figures will go h
 The left plot shows iref after one trim at 27 C and 3.3 V, at both ends of the supply range, for the three
 corners, on the extracted bandgap. The right plot shows, at each point, the load current of the channel furthest
 from 1 mA. The grey bands are the limits. Both are drawn by `tools/plots.py` from the trimmed testbench's runs
-of CI 1310ee3, with `make plots PLOT_RUN=DIR`, where DIR is that run's `build/signoff/satbias` folder.
+of CI facea09, with `make plots PLOT_RUN=DIR`, where DIR is that run's `build/signoff/satbias` folder.
 
 ![Load current after enable](plots/wakeup.png)
 
 The wake-up plot shows the LNA output's load current after en rises, as a share of its final value, at each
-corner, from the wake-up testbench's runs of CI 1310ee3. The grey band is the 2% settling window.
+corner, from the wake-up testbench's runs of CI facea09. The grey band is the 2% settling window.
 
-The model plot (load current of the model against the transistors over temperature) is drawn by the same script
-from the model testbench's runs. It is not drawn yet, because no run of that testbench exists.
+![Model against the transistors](plots/model.png)
+
+The model plot shows the LNA output's load current of the model and of the transistors at -40, 27 and 125 C at
+each corner, and the model's error, from the model testbench's runs of CI facea09. The grey band is the 1.5% of
+model_agreement.
 
 ![Bandgap layout](plots/bandgap_layout.png)
 
-The layout plot is drawn by `layout/bandgap.py` (`make plots`) from the cell of commit 1310ee3, which is the
-cell that CI 1310ee3 checked.
+The layout plot is drawn by `layout/bandgap.py` (`make plots`) from the cell that CI facea09 checked (the
+layout script has not changed since commit 1310ee3).
