@@ -47,13 +47,11 @@ code has been written back with code_load.
 ## Results
 
 The figures come from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
-1310ee3 with an empty HOME, at the three corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss,
-3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The drawn bandgap's configuration ended SIGNOFF PASS. The macro's
-ended SIGNOFF FAIL, because two of the 20 slow samples of startup_mismatch gave no figure (the settled window at
-the end of the 1 ms ramp held no time point, which commit 47d4ec8 mends), and the rest of its failing items are
-on the pending list. Every testbench of the macro simulates the bandgap from its extracted layout and the other
-blocks from their schematics with estimated wire loads (signoff prints such a mix as "on the schematic"). The
-table shortens `build/signoff/satbias/spec/table.md` and `build/signoff/bandgap/spec/table.md` of that run.
+facea09 with an empty HOME, at the three corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss,
+3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). Both configurations ended SIGNOFF PASS. Every testbench of the macro
+simulates the bandgap from its extracted layout and the other blocks from their schematics with estimated wire
+loads (signoff prints such a mix as "on the schematic"). The table shortens `build/signoff/satbias/spec/table.md`
+and `build/signoff/bandgap/spec/table.md` of that run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -67,12 +65,12 @@ table shortens `build/signoff/satbias/spec/table.md` and `build/signoff/bandgap/
 | trim_search, code against the best code | 1 LSB | 0 LSB | every corner | met |
 | startup, untrimmed iref after a ramp of 1 us or 1 ms | 16.2 to 23.8 uA | 18.26 to 22.25 uA | slow, fast | met |
 | startup_release, kick current after start-up | 10 nA | 0.0098 nA | fast | met |
-| startup_mismatch, 10 samples at the slow corner, both ramps | 16.2 to 23.8 uA | 18 of 20 runs gave a figure | slow | no figure in 2 runs |
+| startup_mismatch, 10 samples at the slow corner, both ramps | 16.2 to 23.8 uA | 17.46 to 19.95 uA | slow | met |
 | bandgap_stability, phase margin | 50 degrees | 73.03 degrees (up to 74.08) | fast | met |
 | channel_stability, phase margin | 50 degrees | 89.59 degrees | slow | met |
 | comparator_offset, sigma of 30 samples | 2.5 mV | 1.00 mV (0.79 at best) | fast | met |
-| model_agreement | 1.5% | | | open: model not built |
-| logic_failures and logic_cases | 0 failures, 200 searches | 0 failures in 250 searches | RTL | met |
+| model_agreement, Verilog-A model against the transistors over temperature | 1.5% | 0.135% (0.085 at typical) | slow | met |
+| logic_failures and logic_cases, testbench around the model | 0 failures, 200 searches | 0 failures in 248 searches | RTL | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | RTL | met |
 | logic_setup_slack and logic_hold_slack, 5% derate | 0 ns | 797.9 ns and 0.088 ns | slow and fast libraries | met |
 | logic_routing, router violations | 0 | 0 | | met |
@@ -105,9 +103,14 @@ unit's emitter area with a sigma of 10%, and the one-unit replica's error passes
 trimmed reference of the same samples ran from 19.36 to 20.44 uA, so the stretch row of 19.6 to 20.4 uA under
 mismatch is missed in 5 of its 120 points.
 
-Not built yet, and listed in `signoff/pending`: the Verilog-A model and its agreement row, and two of the four
-planted faults (the one that moves a figure of the model, and the one in the logic). The planted circuit fault
-(the core-ready gate's supply divider tied past its switch) and the layout fault (a missed R1 strap) are caught.
+The four planted faults are caught in the same run: the core-ready gate's supply divider tied past its switch
+(powerdown_current reads 10.0 uA at fast), a unit of the PA channel's 1:5 mirror leg wired to the LO leg
+(model_agreement reads 24.3 to 24.4% at every corner), trim_error tested on the stored register value instead of
+the code (13 failures of the logic testbench) and a missed R1 strap in the layout (LVS). `signoff/pending` is empty.
+The stretch row under mismatch is printed as missed and gates nothing.
+
+The Verilog-A model (`model/satbias.va`), its parameters at each corner and its long records are described in
+the datasheet.
 
 ## Bandgap layout
 
@@ -128,7 +131,7 @@ driver's gate. The ports are labelled on Metal3, with ota_out and pgate as separ
 
 ![Bandgap layout](doc/plots/bandgap_layout.png)
 
-The `signoff run signoff/bandgap.toml` of the clean-clone `.ci/run` of commit 1310ee3 gave these figures for the
+The `signoff run signoff/bandgap.toml` of the clean-clone `.ci/run` of commit facea09 gave these figures for the
 cell, on its extracted netlist, and ended SIGNOFF PASS.
 
 | Check | Limit | Figure |
@@ -203,30 +206,34 @@ is on the pending list in `signoff/pending`.
 | `make crossed` | runs each block's shortest testbench at six crossed corners (outside CI), see the design notes |
 
 `make test` is the test command, and `.ci/run` installs what it needs (pytest and matplotlib from PyPI) and
-calls it. On this machine (8 cores) `.ci/run` on a clean clone of commit e121e9f with an empty HOME took 1335 s of
-wall time and 138 CPU-minutes of user time (with 0.8 minutes of system time), as printed at its end, and both
-configurations ended SIGNOFF OPEN. This misses the aim of 100 CPU-minutes and 20 minutes of wall time, so a
-machine with two cores would need about 70 minutes. The time of each testbench below is the span of its run
-folders' files added up over its runs, in the same run (the link to the compiled logic is timed by itself, not by
-its target).
+calls it. On this machine (8 cores) `.ci/run` on a clean clone of commit 333d459 with an empty HOME took 967 s of
+wall time and 110.4 CPU-minutes of user time (with 0.7 minutes of system time), as printed at its end, and both
+configurations ended SIGNOFF PASS. The run of commit facea09, which differed only in running six simulations at a
+time instead of eight, took 1166 s and 105.8 CPU-minutes, so the Makefile was set back to every core. The wall
+time meets the aim of 20 minutes, but the CPU time misses the aim of 100 minutes by about 10%, so a machine with
+two cores would need about 55 minutes. The time of each testbench below is the span of its run folders' files
+added up over its runs in the run of 333d459 (the link to the compiled logic is timed by itself, not by its
+target). Under eight simulations at once each run takes about 1.6 times as long as alone (the trimmed run at
+typical took 156 s in CI and 94 s alone).
 
 | Testbench | Runs | Time per run | Total |
 |---|---|---|---|
-| trimmed | 23 (3 corners, 20 slow samples) | 176 s | 67 min |
-| startup | 26 (2 ramps at 3 corners, 2 ramps x 10 slow samples) | 31 s | 13 min |
-| trim_search | 3 | 194 s | 10 min |
-| comparator_offset | 90 (30 samples at 3 corners) | 6 s | 10 min |
-| function and function_iref_open | 4 | 132 s | 9 min |
-| bandgap_loop and channel_loop | 6 | 113 s | 11 min |
-| ripple | 9 (3 frequencies at 3 corners) | 31 s | 5 min |
-| wakeup, powerdown, logic_loss, active | 12 | 36 s | 7 min |
-| logic_flow | 1 | 116 s | 2 min |
+| trimmed | 23 (3 corners, 20 slow samples) | 132 s | 50.7 min |
+| startup | 26 (2 ramps at 3 corners, 2 ramps x 10 slow samples) | 25 s | 10.7 min |
+| comparator_offset | 90 (30 samples at 3 corners) | 6 s | 8.9 min |
+| trim_search | 3 | 160 s | 8.0 min |
+| function and function_iref_open | 4 | 119 s | 7.9 min |
+| ripple | 9 (3 frequencies at 3 corners) | 33 s | 4.9 min |
+| model | 3 | 74 s | 3.7 min |
+| wakeup, powerdown, logic_loss, active | 12 | 36 s | 7.1 min |
+| bandgap_loop and channel_loop | 6 | 21 s | 2.1 min |
+| logic_flow | 1 | 141 s | 2.3 min |
+| planted faults (three in the macro, one in the drawn core) | 4 | | about 2 min |
 
 The trimmed testbench takes half of it, because each of its runs makes a co-simulated search at the sign-off's
-tolerance and three point decks. The loop testbenches spend most of their time at the fast corner, where the
-operating point of the extracted core is found only by ngspice's transient fallback. The drawn core's
-configuration's testbench took 241 s of wall time, most of it in the fast core_loop run, which times out after 4
-minutes.
+tolerance, with the 27 C points in the same deck, and two point decks. Each edge of the tester clock and each
+strobe costs the search tens to hundreds of time steps of the whole macro, and the design notes (CI at 1310ee3
+and the cheaper runs) give what was tried. The drawn core's configuration took about 25 s of wall time.
 
 | Folder | Contents |
 |---|---|
