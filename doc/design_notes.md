@@ -790,6 +790,16 @@ to 142, and a 100 ps source edge lowered it to 101, so neither was kept. `trtol=
 iterations by 40%, but the trimmed decks keep `trtol=1`, because without it the cold point deck stopped in a load
 npn13G2 (see the note on timestep too small in the trimmed testbench).
 
+**CI time with the model and the faults.** The clean-clone `.ci/run` of commit 333d459, with the model bench, the
+three planted faults of the macro and every change above, took 967 s of wall time and 110.4 CPU-minutes of user
+time, and both configurations ended SIGNOFF PASS. The trimmed run at typical took 156 s there and 94 s alone on
+the idle machine, so eight simulations at once slow each one down by about 1.6 times. The run of commit facea09
+used six at a time (three quarters of the cores) and took 1166 s and 105.8 CPU-minutes, which saves little CPU
+time for a fifth more wall time, so the sign-off uses every core again. The CPU time still misses the aim of 100
+minutes by about 10%. What remains is spread over the co-simulated searches (trimmed, trim_search and function,
+about 67 of the 106 minutes of run-folder time), whose cost is in the clock edges and strobes rather than in the
+time between them.
+
 **Logic testbench around the model.** The logic testbench takes cmp_out from the model's iref at 27 C and 3.3 V
 through the tester's 30 kohm, against vtrim plus a comparator offset, with the parameters in
 tb/model_parameters.svh. Its first run gave 7 failures, every one at a best code of 0. The check that a search
