@@ -112,6 +112,11 @@ The stretch row under mismatch is printed as missed and gates nothing.
 The Verilog-A model (`model/satbias.va`), its parameters at each corner and its long records are described in
 the datasheet.
 
+`signoff run signoff/satbias.toml --release` on the tree of commit 570a8c1 (facea09 with the datasheet, the sign-off on
+every core again and one model-deck helper that writes the same decks) ended SIGNOFF PASS, with 38 of 38 rows met and the three
+faults caught. The release bars name no open item, because none is left. The stretch row under mismatch was
+printed as missed (19.359 uA in slow sample 17) and gates nothing.
+
 ## Bandgap layout
 
 The bandgap cell is drawn by `layout/bandgap.py` from the kit's PCells, placed one at a time, with wiring drawn
