@@ -211,29 +211,29 @@ is on the pending list in `signoff/pending`.
 | `make crossed` | runs each block's shortest testbench at six crossed corners (outside CI), see the design notes |
 
 `make test` is the test command, and `.ci/run` installs what it needs (pytest and matplotlib from PyPI) and
-calls it. On this machine (8 cores) `.ci/run` on a clean clone of commit 333d459 with an empty HOME took 967 s of
-wall time and 110.4 CPU-minutes of user time (with 0.7 minutes of system time), as printed at its end, and both
-configurations ended SIGNOFF PASS. The run of commit facea09, which differed only in running six simulations at a
-time instead of eight, took 1166 s and 105.8 CPU-minutes, so the Makefile was set back to every core. The wall
-time meets the aim of 20 minutes, but the CPU time misses the aim of 100 minutes by about 10%, so a machine with
-two cores would need about 55 minutes. The time of each testbench below is the span of its run folders' files
-added up over its runs in the run of 333d459 (the link to the compiled logic is timed by itself, not by its
-target). Under eight simulations at once each run takes about 1.6 times as long as alone (the trimmed run at
-typical took 156 s in CI and 94 s alone).
+calls it. On this machine (8 cores, otherwise idle) `.ci/run` on a clean clone of commit 9b748da with an empty
+HOME took 856 s of wall time and 94.1 CPU-minutes of user time (with 0.6 minutes of system time), as printed at its
+end, and both configurations ended SIGNOFF PASS. A machine with two cores would need about 50 minutes. The same
+script varies from run to run on this machine, which shares its host: the run of commit 333d459, with the same
+testbenches, took 967 s and 110.4 CPU-minutes while other simulations ran beside it, and the run of commit
+facea09 with six simulations at a time took 1166 s and 105.8 CPU-minutes. The time of each testbench below is the
+span of its run folders' files added up over its runs in the run of 9b748da (the link to the compiled logic is
+timed by itself, not by its target). Under eight simulations at once each run takes longer than alone (the
+trimmed run at typical took 94 s alone).
 
 | Testbench | Runs | Time per run | Total |
 |---|---|---|---|
-| trimmed | 23 (3 corners, 20 slow samples) | 132 s | 50.7 min |
-| startup | 26 (2 ramps at 3 corners, 2 ramps x 10 slow samples) | 25 s | 10.7 min |
-| comparator_offset | 90 (30 samples at 3 corners) | 6 s | 8.9 min |
-| trim_search | 3 | 160 s | 8.0 min |
-| function and function_iref_open | 4 | 119 s | 7.9 min |
-| ripple | 9 (3 frequencies at 3 corners) | 33 s | 4.9 min |
-| model | 3 | 74 s | 3.7 min |
-| wakeup, powerdown, logic_loss, active | 12 | 36 s | 7.1 min |
-| bandgap_loop and channel_loop | 6 | 21 s | 2.1 min |
-| logic_flow | 1 | 141 s | 2.3 min |
-| planted faults (three in the macro, one in the drawn core) | 4 | | about 2 min |
+| trimmed | 23 (3 corners, 20 slow samples) | 117 s | 45.0 min |
+| startup | 26 (2 ramps at 3 corners, 2 ramps x 10 slow samples) | 20 s | 8.5 min |
+| comparator_offset | 90 (30 samples at 3 corners) | 5 s | 8.1 min |
+| trim_search | 3 | 116 s | 5.8 min |
+| function and function_iref_open | 4 | 92 s | 6.1 min |
+| ripple | 9 (3 frequencies at 3 corners) | 25 s | 3.8 min |
+| model | 3 | 56 s | 2.8 min |
+| wakeup, powerdown, logic_loss, active | 12 | 28 s | 5.6 min |
+| bandgap_loop and channel_loop | 6 | 20 s | 2.0 min |
+| logic_flow | 1 | 107 s | 1.8 min |
+| planted faults (three in the macro, one in the drawn core) | 4 | | 2.7 min of wall time |
 
 The trimmed testbench takes half of it, because each of its runs makes a co-simulated search at the sign-off's
 tolerance, with the 27 C points in the same deck, and two point decks. Each edge of the tester clock and each

@@ -795,10 +795,11 @@ three planted faults of the macro and every change above, took 967 s of wall tim
 time, and both configurations ended SIGNOFF PASS. The trimmed run at typical took 156 s there and 94 s alone on
 the idle machine, so eight simulations at once slow each one down by about 1.6 times. The run of commit facea09
 used six at a time (three quarters of the cores) and took 1166 s and 105.8 CPU-minutes, which saves little CPU
-time for a fifth more wall time, so the sign-off uses every core again. The CPU time still misses the aim of 100
-minutes by about 10%. What remains is spread over the co-simulated searches (trimmed, trim_search and function,
-about 67 of the 106 minutes of run-folder time), whose cost is in the clock edges and strobes rather than in the
-time between them.
+time for a fifth more wall time, so the sign-off uses every core again. The run of commit 9b748da, with the
+same testbenches on an otherwise idle machine, took 856 s and 94.1 CPU-minutes, so the figure moves by about 15%
+with the load that the shared host and other work put beside it, and the margin under 100 minutes is small. Most
+of what remains is in the co-simulated searches (trimmed, trim_search and function, about 57 of the 90 minutes of
+run-folder time), whose cost is in the clock edges and strobes rather than in the time between them.
 
 **Logic testbench around the model.** The logic testbench takes cmp_out from the model's iref at 27 C and 3.3 V
 through the tester's 30 kohm, against vtrim plus a comparator offset, with the parameters in
