@@ -261,10 +261,8 @@ def record_deck(header, parameters, supply, settings):
     """
     level = 1.2
     bits = ["code4", "code3", "code2", "code1", "code0"]
-    measures = window_measures("iref_ua", "v(iref)", f"/ {TESTER_OHM:g} * 1e6")
-    for name in CHANNELS:
-        measures += window_measures("iload_ma", f"i(vload_{name})", "* 1e3", f"_{name}")
-    points = [f"save v(iref) {' '.join(f'i(vload_{name})' for name in CHANNELS)}"]
+    measures, probes = output_measures("i(vload_{name})")
+    points = [f"save {' '.join(probes)}"]
     for temperature, code, search in settings:
         points += [f"option temp={temperature}", f"alter vsearch dc={level * search}"]
         points += [f"alter v{bit} dc={value}" for bit, value in zip(bits, code_levels(code, level))]
