@@ -106,8 +106,9 @@ mismatch is missed in 5 of its 120 points.
 The four planted faults are caught in the same run: the core-ready gate's supply divider tied past its switch
 (powerdown_current reads 10.0 uA at fast), a unit of the PA channel's 1:5 mirror leg wired to the LO leg
 (model_agreement reads 24.3 to 24.4% at every corner), trim_error tested on the stored register value instead of
-the code (13 failures of the logic testbench) and a missed R1 strap in the layout (LVS). `signoff/pending` is empty.
-The stretch row under mismatch is printed as missed and gates nothing.
+the code (13 failures of the logic testbench) and a missed R1 strap in the layout (LVS). The stretch row under
+mismatch is printed as missed and gates nothing, and `signoff/pending` keeps it as the project's own row
+(reference_mismatch_stretch), added after the runs named here.
 
 The Verilog-A model (`model/satbias.va`), its parameters at each corner and its long records are described in
 the datasheet.
