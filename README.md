@@ -108,7 +108,7 @@ The four planted faults are caught in the same run: the core-ready gate's supply
 (model_agreement reads 24.3 to 24.4% at every corner), trim_error tested on the stored register value instead of
 the code (13 failures of the logic testbench) and a missed R1 strap in the layout (LVS). The stretch row under
 mismatch is printed as missed and gates nothing, and `signoff/pending` keeps it as the project's own row
-(reference_mismatch_stretch), added after the runs named here.
+(reference_mismatch_stretch), which `.ci/run` prints.
 
 The Verilog-A model (`model/satbias.va`), its parameters at each corner and its long records are described in
 the datasheet.
@@ -214,7 +214,9 @@ is on the pending list in `signoff/pending`.
 `make test` is the test command, and `.ci/run` installs what it needs (pytest and matplotlib from PyPI) and
 calls it. On this machine (8 cores, otherwise idle) `.ci/run` on a clean clone of commit 9b748da with an empty
 HOME took 856 s of wall time and 94.1 CPU-minutes of user time (with 0.6 minutes of system time), as printed at its
-end, and both configurations ended SIGNOFF PASS. A machine with two cores would need about 50 minutes. The same
+end, and both configurations ended SIGNOFF PASS. The run of commit 89bc7ac, which changes only the pending list,
+the docs and one deck helper of the model that writes the same decks, took 784 s and 91.9 CPU-minutes. A
+machine with two cores would need about 50 minutes. The same
 script varies from run to run on this machine, which shares its host: the run of commit 333d459, with the same
 testbenches, took 967 s and 110.4 CPU-minutes while other simulations ran beside it, and the run of commit
 facea09 with six simulations at a time took 1166 s and 105.8 CPU-minutes. The time of each testbench below is the
