@@ -55,9 +55,11 @@ in the design, and the row or run that covers it. Rows are those of the sign-off
        can leave a part in the zero state.
      - major
      - The start-up kick goes into branch A and the OTA tail and lets go completely at every corner (under
-       10 pA). At wake-up from en it still carries 46% of its peak when each branch reaches 60% at ss and -40 C.
-       On a supply ramp it lets go earlier (at 2 to 90% of the final current), so this fix is still open.
-     - startup at every corner and ramp; startup_release; startup_mismatch; the open item startup_hold
+       10 pA). Its release detector is a copy of the core current into a VBE and VGS stack, so on a slow ramp
+       the kick holds until the supply can carry the core, and each branch carries at least 60% of its final
+       current when the kick falls to a tenth of its peak at ss and -40 C.
+     - startup at every corner and ramp; startup_release; startup_mismatch; startup_hold (at least 60% at
+       the slow corner on the 1 us and 1 ms ramps)
    * - 7
      - Wafer test with a bad contact. iref open gives code 0, iref shorted gives code 31, an absent vtrim
        gives an arbitrary code, and trim_done rises normally.
@@ -155,8 +157,9 @@ the design and the row or run that covers it.
        one-unit replica gives about 10% sigma of load current.
      - major (product)
      - None inside the specification, which prescribes the one-unit replica. The datasheet gives the spread
-       and its cause.
-     - the trimmed bench's 20 samples at the slow corner, printed; the pending item load_mismatch
+       and its cause. The second release adds a 6-bit bias code for each output, set at wafer test, to
+       correct it.
+     - the trimmed bench's 20 samples at the slow corner, printed in the datasheet
    * - 18
      - CI time. The first cut's sign-off used about 6 CPU-hours, mostly in the comparator offset and trimmed
        benches.

@@ -160,7 +160,9 @@ channels at each point. 248 of the 480 values, and 45 of the 80 channels at one 
 The cause is the bipolar mismatch. The kit draws each npn13G2 instance's area with a sigma of 10%, whatever its
 Nx, and each channel's replica is a single instance, so its error passes into the channel unaveraged. The load's
 ten separate instances average to about 3%. The trim sets the reference, not the channels, so it cannot remove a
-replica error. A replica of several separate instances would narrow the spread, and the plan has one.
+replica error. The specification prescribes a one-unit replica, so the replica stays a single instance. A 6-bit
+bias code for each output, planned for the second release and not yet built, is set at wafer test to correct
+that output's own replica error.
 
 ## Noise
 
