@@ -24,7 +24,12 @@ xrout9 source base vss rppd w=1u l=7.5u
 * The cascode and its bias diode sit in isolated p-wells with the body on the source, which keeps the body
 * effect (0.3 V at the slow corner) out of the gate bias and its room under vdd.
 xmcas x cgate coll coll sg13_hv_nmos w=60u l=0.6u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u  ; gm/ID 12.5 at L 0.6u, 1.7 uA/um
-xisocas coll vdd vss isolbox w=12u l=14u
+xisocas coll well vss isolbox w=12u l=14u
+
+* Feed the cascode's isolation well through an RC from vdd, because the well's junction to coll would otherwise
+* carry supply ripple into the replica collector above 1 MHz. The well draws leakage only (60 uV drop at fast).
+xrwell vdd well vss rppd w=0.5u l=38u b=9                  ; 198 kohm
+xcwell well vss cap_cmim w=26u l=26u                       ; 1 pF, 0.8 MHz with the resistor
 
 * bias the cascode gate
 xpcas cgate pbias vdd vdd sg13_hv_pmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u  ; unit, gm/ID 6 at L 2u, 0.71 uA/um
@@ -37,7 +42,9 @@ xrbias ctop vss vss rppd w=0.5u l=36.25u b=7              ; 150 kohm, 1.5 V at 1
 xccg cgate vss cap_cmim w=26u l=26u                       ; 1 pF, keeps the gate under 2 V for 0.3 us
 
 * drive the bases
-xmfol vdd xg source vss sg13_hv_nmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u  ; gm/ID 4.7 at L 2u, 4.5 uA/um
+* The long channel keeps vdd at the drain off the base. gm/gds is 820 at L 8u against 215 at L 2u, and the
+* channel loop has a gain of only about 10 at 10 MHz to correct what gets through.
+xmfol vdd xg source vss sg13_hv_nmos w=80u l=8u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u  ; gm/ID 4.7 at L 8u, 1.07 uA/um
 
 * Sink the follower's bias through rppd, not a copy of pbias, because a current source on pbias carries the gate
 * line's ripple into the follower faster than the loop can follow.

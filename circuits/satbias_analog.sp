@@ -36,6 +36,11 @@ xpa vdd vss on on_b pgate x_pa xg_pa base_pa bias_channel
 * Decouple the gate line to vdd beside the bandgap
 xcgate vdd pgate cap_cmim w=26u l=26u $ 1 pF, about 8 degrees of loop margin
 
+* Filter the core current into the DAC to vss. Near the bandgap loop's crossover (2 to 4 MHz) the gate line
+* follows vdd only loosely, and the copy's ripple would pass through the DAC and the mirror to every load. The
+* capacitor charges before core-ready rises, so it adds 0.06 us to the wake-up at slow; 3 pF added 0.23 us.
+xcicore icore vss cap_cmim w=37u l=37u $ 2 pF
+
 * Top-level wire loads
 * imaster runs between vdd shields, like the mirror's own lines.
 xcw_pgate pgate vss cparasitic c=60f
