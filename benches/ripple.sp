@@ -6,6 +6,9 @@
 .option method=gear reltol=1e-4 trtol=1
 * Hand the nodesets of each npn13G2's terminals on to its internal nodes, as in the loop benches
 .option copynodesets
+* Newton needs 200 to 400 iterations from the settled state at the fast corner, more than the default 100, and
+* gmin and source stepping then end in the zero state.
+.option itl1=1000
 
 * Supplies up with en high
 vlogic vdd_logic 0 dc {vdd_logic} pwl(0 0 1u {vdd_logic})
