@@ -44,7 +44,7 @@ xccg cgate vss cap_cmim w=26u l=26u                       ; 1 pF, keeps the gate
 * drive the bases
 * The long channel keeps vdd at the drain off the base. gm/gds is 820 at L 8u against 215 at L 2u, and the
 * channel loop has a gain of only about 10 at 10 MHz to correct what gets through.
-xmfol vdd xg source vss sg13_hv_nmos w=80u l=8u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u  ; gm/ID 4.7 at L 8u, 1.07 uA/um
+xmfol vdd xg source vss sg13_hv_nmos w=72u l=8u ng=2 as=24.48p ad=13.68p ps=145.36u pd=72.76u  ; gm/ID 4.5 at L 8u, 1.2 uA/um
 
 * Sink the follower's bias through rppd, not a copy of pbias, because a current source on pbias carries the gate
 * line's ripple into the follower faster than the loop can follow.
