@@ -631,6 +631,142 @@ at ff, 3.6 V and 110 C, where Newton converges directly, and 71.15 degrees at ff
 core_stability row had no figure at fast until the fix in Bandgap layout (Operating point at the fast corner found by
 Newton).
 
+## Supply rejection over the band
+
+The ripple testbench now judges the whole band. It powers up with en high, settles for 10 us, seeds an operating
+point with the settled node voltages as the loop testbenches do, prints iref_ua from that point and refuses the
+figures when the core or a load is off. It then sweeps vdd from 10 kHz to 100 MHz at 10 points a decade, prints
+the worst peak-to-peak share of any load for 100 mV peak to peak from 10 kHz to 10 MHz (ripple_pct) with its
+frequency, and confirms that point with a transient of 100 mV peak to peak sine from the same operating point,
+judging the third period (ripple_transient_pct). The supply_ripple, supply_ripple_transient and
+supply_ripple_mismatch rows read these figures. One run replaces the three transients of each corner.
+
+On the circuits of commit beb8ebc (testbench of commit 5727551, `signoff sim signoff/satbias.toml ripple --corner
+typical,slow,fast --samples 0 -j 2`), the sweep put the peak at the bandgap loop's crossover:
+
+| Corner | Sweep, worst | At | Transient at that frequency | Above the band, up to 100 MHz |
+|---|---|---|---|---|
+| typical | 1.765% | 3.16 MHz | 1.735% | 4.16% |
+| slow | 1.837% | 3.98 MHz | 1.826% | 4.75% |
+| fast | 1.656% | 3.16 MHz | 1.610% | 3.57% |
+
+### Where the ripple enters
+
+The path was traced with AC runs of the testbench's operating-point deck (`ripple_op.sp` in the run folder) at
+slow, edited by hand so that one node at a time was tied to vdd or vss through an ideal 1 uF capacitor. Such a
+capacitor leaves the operating point alone and removes that node's share. These decks were diagnostics only and
+are not in the repository. Load ripple, peak to peak for 100 mV peak to peak on vdd:
+
+| Node held | 1 MHz | 4 MHz | 10 MHz |
+|---|---|---|---|
+| none, as built | 1.06% | 1.84% | 1.22% |
+| pgate to vdd | 0.81% | 1.40% | 1.62% |
+| icore (DAC input) to vss | 0.60% | 1.23% | 1.64% |
+| mirror gate line to vdd | 0.26% | 0.74% | 1.18% |
+| imaster (mirror cascode line) to vdd | 0.19% | 0.67% | 1.27% |
+| channel cascode gate to vss | 1.05% | 1.83% | 1.26% |
+| imaster, with the follower drain on a clean 3.0 V | 0.09% | 0.31% | 0.68% |
+| imaster, with the cascode's isolation well on a clean 3.0 V | 0.13% | 0.45% | 0.80% |
+| imaster, with both on a clean 3.0 V | 0.035% | 0.088% | 0.18% |
+
+Below 5 MHz almost all of the ripple is the mirror's gate line moving against vdd, and that line follows the
+current into the mirror's input branch. Two currents feed it. The core copy (xmpo) ripples because the gate line
+pgate moves 2.5 mV against vdd at 4 MHz (per 100 mV), where the bandgap loop has little gain left, and the
+displacement current of imaster's capacitance to the low side (see Supply rejection) is shared between the 2.9 pF decoupling capacitor and the input branch. Above 5 MHz
+two paths inside the channel take over. vdd on the follower's drain moves the base through the follower's output
+conductance, and the channel loop has a gain of only about 10 there. The cascode's isolation well, on vdd, injects
+its junction current into the replica collector. The cascode gate's own ripple (7.5 mV at 4 MHz) does not matter.
+The shares do not add in magnitude. Removing one path can raise the total where it cancelled another.
+
+### Attempts
+
+Unless named otherwise, each figure is the sweep's worst point at slow from such a hand-edited AC deck, and each
+wake-up time is the wakeup testbench's deck of commit 5727551 at slow, rerun with the same edits.
+
+**More gate-line capacitance (failed).** xcgate at 2 pF instead of 1 pF left the peak at 1.84% (3.5 MHz) and gave
+1.29% at 10 MHz. The gate line's deviation at 4 MHz grew from 2.48 to 2.64 mV, so the extra capacitance, which also
+costs loop margin, buys nothing at the crossover. Without xcgate the peak was 1.57% with the channel paths
+removed, against 1.59% with it. The capacitor stays at 1 pF.
+
+**Larger mirror decoupling (failed on wake-up).** imaster at 4.4 pF gave 1.41%, at 6 pF 1.18%, and 6 pF with 1 pF
+on the gate line 1.11%. imaster swings 1.3 V at wake-up on the DAC's 20 uA, so wakeup_settling at slow read
+2.066 us with 4.4 pF and 2.358 us with 6 pF and 1 pF, against 1.828 us before and a limit of 2 us.
+
+**RC filter on the follower's drain (failed).** 10 kohm and 5 pF between vdd and the drain gave 1.92% (peak at
+3.5 MHz), and 1.99% with the isolation wells on the same node, because the filter leaves 54 mV of the 100 mV at 4
+MHz and turns the phase of a share that had cancelled part of the mirror's. 20 kohm drops 1.9 V, which leaves
+the follower about 0.24 V of drain-source voltage at slow, and the loads moved by 12%.
+
+**RC filter on the core copy's gate (failed, scratch copy of the bandgap).** 100 kohm in series with xmpo's gate and
+1 pF from it to vdd gave 1.50% at 10 MHz and raised the 1 MHz figure from 1.06 to 1.23%. The bandgap was not
+changed.
+
+**Capacitor on the DAC input, long follower and filtered well (kept).** A capacitor from icore to vss filters the
+core copy's ripple before the DAC. It charges before core-ready rises, so its cost at wake-up is small up to about
+2 pF. 3 pF, with the channel changes below, gave 0.92, 0.88 and 0.82% at slow, typical and fast, but wakeup_settling
+at slow read 2.061 us, because icore then settles after core-ready. The follower is now 72 um by 8 um (gm/gds about
+810 against 215 at 2 um, at nearly the same gm/ID), and the cascode's isolation well is fed from vdd through
+198 kohm of rppd with 1 pF to vss (a pole near 0.8 MHz, 60 uV of leakage drop at fast). With 2 pF on icore the hand-edited decks
+gave 0.973, 0.958 and 0.932% at slow, typical and fast. 0.5 pF more on the mirror's gate line took slow to 0.958%
+and was not kept, because the gain is small and that line must slew about 1 V at wake-up.
+
+### Results on the present circuits
+
+The figures below come from `signoff sim signoff/satbias.toml BENCH --corner typical,slow,fast --samples 0 -j 2
+--out build/signoff/final_BENCH` on commit 0437706.
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| supply_ripple, sweep's worst point (frequency) | 2%, 1% planned | 0.958% (2.51 MHz) | 0.973% (2.51 MHz) | 0.932% (2.00 MHz) |
+| supply_ripple_transient, at that frequency | 2% | 0.910% | 0.933% | 0.878% |
+| sweep's worst point up to 100 MHz, printed only | | 1.33% | 1.56% | 1.12% |
+| supply_step_high and supply_step_low | 95 to 105% | 104.27 and 95.82% | 104.40 and 95.68% | 104.03 and 96.07% |
+| supply_step_settling, every edge | 1 us | 0.245 us | 0.256 us | 0.243 us |
+| wakeup_settling | 2 us | 1.349 us | 1.889 us | 1.173 us |
+| wakeup_overshoot | 105% | 100.00% | 100.00% | 100.01% |
+| channel_stability, unity gain in parentheses | 50 degrees, 65 designed | 90.68 (98.6 MHz) | 89.88 (102.5 MHz) | 91.66 (90.1 MHz) |
+| bandgap_stability, unity gain in parentheses | 50 degrees, 65 designed | 74.10 (3.11 MHz) | 73.30 (3.99 MHz) | 73.04 (2.26 MHz) |
+| wakeup_soa and supply_step_soa | 0 | 0 | 0 | 0 |
+
+The other benches of the same command and commit met their rows as before. startup gave iref 20.12, 18.26 and
+22.25 uA, a release of at most 0.0098 nA, a hold point of 99.88% at slow on the 1 ms ramp (5.9% at fast, where the
+row does not stand, as before) and a load peak of at most 100.01% (startup_overshoot). active gave 0.966 mA at
+typical. powerdown gave 0.036 uA at fast, and logic_loss 0.045 uA of vdd current at fast, against 0.035 and 0.037 uA
+before. The increase was not traced. Note that the follower's drain junction on vdd is now four times larger. Every SOA count was 0. The
+trimmed, function, trim_search, model and comparator_offset testbenches, the startup testbench under mismatch and
+the crossed corners were not rerun. The DC operating point of the loads does not change, but those benches were not
+simulated on the new circuits.
+
+**Newton at the fast corner with an 80 um follower.** The first size of the long follower, 80 um by 8 um (commit
+243860e), stopped Newton at fast. The ripple testbench's operating point fell through gmin and source stepping to
+the zero state, which its check refused, and bandgap_loop and channel_loop at fast fell back to the transient
+operating point at each of their three solves, and took 211 and 201 s of wall time with two runs at a time, where
+bandgap_loop at fast on commit 5727551 took 35 s alone. The operating point of the ripple deck converged with `itl1=400` and not with 200, and the testbench keeps
+`itl1=1000`. Copies of the tree with the follower at 72 um by 8 um or 36 um by 4 um ran bandgap_loop at fast in
+30.5 and 28.8 s alone, with Newton converging directly, and with the first release's follower in 28.7 s. The follower is
+now 72 um wide. Note that whether Newton converges at fast from the settled state still depends on small changes of
+the netlist, as in Bandgap layout.
+
+### Supply steps
+
+The supply_step testbench powers up to 3.0 V with en high and the code on the pins, keeps the record from 11 us,
+steps vdd to 3.6 V at 12 us and back at 15.1 us, and dips it to 2.6 V from 18.2 to 20.4 us, each edge 100 ns. The
+levels are the specification's own, so the deck sets them at every corner. `tools/supply.py` finds the edges where
+vdd slews faster than 1 V/us, and prints for every load the highest and lowest current after the first edge as a
+share of its mean over the 0.5 us before it, and for each edge the time until the load stays within 2% of its mean
+over the last 0.2 us before the next edge. The deck also prints ready_drop_v, the largest drop of core-ready below
+vdd, which was under 0.6 mV at every corner, so core-ready held through the dip to 2.6 V.
+
+On the circuits of commit beb8ebc (testbench of commit 1cf34b2, `signoff sim signoff/satbias.toml supply_step
+--corner slow --samples 0`) the loads reached 107.32% after the rising edge to 3.6 V and 92.68% after the fall back
+to 3.0 V, and each edge settled within 0.19 to 0.22 us. The step's edges carry most of their energy through the same
+1 to 10 MHz band, and on commit 0437706 (table above) the extremes per segment at slow are 104.40% after the rise to
+3.6 V, 95.68% after the fall to 3.0 V, 96.37% after the fall to 2.6 V and 103.17% after the return to 3.0 V. With only
+the channel's two paths removed (the follower's drain and the isolation well on an ideal 3.0 V in a hand-edited copy
+of the deck of commit 1cf34b2) the loads reached 105.76 and 94.18% at slow.
+
+FIXME_SWEEP
+
 ## Testbenches and co-simulation
 
 **Measures of dot lines are not vectors.** Results of `.meas` lines are not visible to `let` in the control
