@@ -6,8 +6,8 @@
 .option method=gear reltol=1e-4 trtol=1
 * Hand the nodesets of each npn13G2's terminals on to its internal nodes, as in the loop benches
 .option copynodesets
-* Newton needs 200 to 400 iterations from the settled state at the fast corner, more than the default 100, and
-* gmin and source stepping then end in the zero state.
+* Allow Newton more than the default 100 iterations, because at the fast corner it has needed 200 to 400 from the
+* settled state, and gmin and source stepping then ended in the zero state.
 .option itl1=1000
 
 * Supplies up with en high
