@@ -765,7 +765,33 @@ to 3.0 V, and each edge settled within 0.19 to 0.22 us. The step's edges carry m
 the channel's two paths removed (the follower's drain and the isolation well on an ideal 3.0 V in a hand-edited copy
 of the deck of commit 1cf34b2) the loads reached 105.76 and 94.18% at slow.
 
-FIXME_SWEEP
+### Beyond the rows
+
+These runs were made once on commit 0437706 and judge nothing.
+
+**Ten mismatch samples at slow.** `signoff sim signoff/satbias.toml ripple --corner slow --samples 10 -j 1 --out
+build/signoff/final_mismatch` put every sample's worst point at 2.51 MHz. The transient there (supply_ripple_mismatch)
+gave 0.884 to 0.975%, and the sweep's worst point 0.932 to 1.013%, so two samples (3 and 6, 1.013 and 1.005%) pass
+the planned 1% in the sweep, while every transient stays under it. The same command on commit c0951ae, with the 80
+um follower, gave 0.883 to 0.975% and 0.932 to 1.013%.
+
+**Deeper dips and faster edges at slow.** Copies of the supply_step deck of that run, with vdd dipping from 3.0 V for
+2 us and back on 100 ns edges, gave:
+
+| Dip to | core-ready | Lowest and highest load | Back within 2% after the return edge |
+|---|---|---|---|
+| 2.6 V (the row) | held | 96.37 and 103.17% | 0.18 us |
+| 2.5 V | held | 93.32 and 104.67% | 0.24 us |
+| 2.45 V | held | 90.32 and 105.75% | 0.26 us |
+| 2.4 V | fell | 0 (bases at vss), then 100.04% at most | 0.92 us |
+| 2.3 V | fell | 0, then 100.04% at most | 0.93 us |
+| 2.2 V | fell | 0, then 100.04% at most | 0.95 us |
+
+core-ready therefore falls between 2.45 and 2.4 V at slow, and a dip to 2.6 V is no restart. Below about 2.5 V the
+loads sag further, which fits the mirror's output cascodes running out of room above X (2.2 V at slow). This was not
+traced. After a dip that drops core-ready, the return is a wake-up: the loads come back without
+overshoot, within 2% about 0.93 us after the return edge starts. The row's cases with 20 ns edges instead of 100 ns
+gave 105.45 and 94.71%, so the 5% band holds for 100 ns edges with about 0.6% to spare, and not for 20 ns edges.
 
 ## Testbenches and co-simulation
 
