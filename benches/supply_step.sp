@@ -28,11 +28,13 @@ xloads base_lna base_mixer base_lo base_pa 0 four_loads
 .control
 run
 
-* core-ready through both cases, a drop below vdd
+* Measure how far core-ready drops below vdd through both cases
 let ready_gap = v(vdd) - v(xdut.ready)
-meas tran ready_drop_v max ready_gap from=11u to=23.4u
+meas tran ready_gap_max max ready_gap from=11u to=23.4u
+let ready_drop_mv = ready_gap_max * 1000
+print ready_drop_mv
 
-* write the record for tools/supply.py
+* Write the record for tools/supply.py
 let iload_lna = i(v.xloads.vc_lna)
 let iload_mixer = i(v.xloads.vc_mixer)
 let iload_lo = i(v.xloads.vc_lo)

@@ -754,8 +754,9 @@ steps vdd to 3.6 V at 12 us and back at 15.1 us, and dips it to 2.6 V from 18.2 
 levels are the specification's own, so the deck sets them at every corner. `tools/supply.py` finds the edges where
 vdd slews faster than 1 V/us, and prints for every load the highest and lowest current after the first edge as a
 share of its mean over the 0.5 us before it, and for each edge the time until the load stays within 2% of its mean
-over the last 0.2 us before the next edge. The deck also prints ready_drop_v, the largest drop of core-ready below
-vdd, which was under 0.6 mV at every corner, so core-ready held through the dip to 2.6 V.
+over the last 0.2 us before the next edge. The deck also prints ready_drop_mv, the largest drop of core-ready below
+vdd, which the supply_step_ready row holds under 100 mV. It was under 0.6 mV at every corner (0.42, 0.54 and 0.38
+mV at typical, slow and fast), so core-ready held through the dip to 2.6 V.
 
 On the circuits of commit beb8ebc (testbench of commit 1cf34b2, `signoff sim signoff/satbias.toml supply_step
 --corner slow --samples 0`) the loads reached 107.32% after the rising edge to 3.6 V and 92.68% after the fall back
@@ -792,6 +793,24 @@ loads sag further, which fits the mirror's output cascodes running out of room a
 traced. After a dip that drops core-ready, the return is a wake-up: the loads come back without
 overshoot, within 2% about 0.93 us after the return edge starts. The row's cases with 20 ns edges instead of 100 ns
 gave 105.45 and 94.71%, so the 5% band holds for 100 ns edges with about 0.6% to spare, and not for 20 ns edges.
+
+### Testbench failures met
+
+**Nodeset on a node between two sources.** The first ripple deck put the ripple source in series with the supply,
+and the nodeset of the node between them stopped the operating point under KLU ("the needed element doesn't exist
+in the matrix"). vdd is now one source with DC, AC and, in the re-read deck, an idle sine that `alter` sets for the
+transient.
+
+**Vectors lost between plots.** The DC load currents and the transient's window, kept as vectors, were gone once
+the AC and transient analyses opened their own plots, and every measure failed. They are now kept in control
+variables.
+
+**Power-up ramp taken for an edge.** The first supply_step run counted vdd's 1.5 V/us power-up ramp as the first
+edge, so the loads' value before it was a few pA and the highest share read 2e9%. The transient now keeps its
+record from 11 us.
+
+**Deck without {vdd}.** signoff refused to run supply_step at three corners because the deck never uses {vdd}. The
+rows now give the reason that the steps run between the specification's own levels.
 
 ## Testbenches and co-simulation
 
