@@ -756,7 +756,7 @@ vdd slews faster than 1 V/us, and prints for every load the highest and lowest c
 share of its mean over the 0.5 us before it, and for each edge the time until the load stays within 2% of its mean
 over the last 0.2 us before the next edge. The deck also prints ready_drop_mv, the largest drop of core-ready below
 vdd, which the supply_step_ready row holds under 100 mV. It was under 0.6 mV at every corner (0.42, 0.54 and 0.38
-mV at typical, slow and fast), so core-ready held through the dip to 2.6 V.
+mV at typical, slow and fast, commit e4e0e0e), so core-ready held through the dip to 2.6 V.
 
 On the circuits of commit beb8ebc (testbench of commit 1cf34b2, `signoff sim signoff/satbias.toml supply_step
 --corner slow --samples 0`) the loads reached 107.32% after the rising edge to 3.6 V and 92.68% after the fall back
@@ -765,6 +765,19 @@ to 3.0 V, and each edge settled within 0.19 to 0.22 us. The step's edges carry m
 3.6 V, 95.68% after the fall to 3.0 V, 96.37% after the fall to 2.6 V and 103.17% after the return to 3.0 V. With only
 the channel's two paths removed (the follower's drain and the isolation well on an ideal 3.0 V in a hand-edited copy
 of the deck of commit 1cf34b2) the loads reached 105.76 and 94.18% at slow.
+
+### CPU time
+
+User time of one run, from `/usr/bin/time signoff sim signoff/satbias.toml BENCH --corner CORNER --samples 0` on
+commit 5723194, two runs at a time on a machine that other simulations shared:
+
+| Testbench | Typical | Slow | Fast |
+|---|---|---|---|
+| ripple | 32.4 s | 49.9 s | 30.9 s |
+| supply_step | 53.3 s | 64.7 s | 51.6 s |
+
+The ripple testbench of commit beb8ebc made three runs of about 25 s at each corner. The supply_ripple_mismatch row
+adds ten runs at slow, which took 532 s of user time with the nominal slow run (`--samples 10 -j 1`).
 
 ### Beyond the rows
 
