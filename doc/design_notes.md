@@ -732,10 +732,11 @@ The other benches of the same command and commit met their rows as before. start
 22.25 uA, a release of at most 0.0098 nA, a hold point of 99.88% at slow on the 1 ms ramp (5.9% at fast, where the
 row does not stand, as before) and a load peak of at most 100.01% (startup_overshoot). active gave 0.966 mA at
 typical. powerdown gave 0.036 uA at fast, and logic_loss 0.045 uA of vdd current at fast, against 0.035 and 0.037 uA
-before. The increase was not traced. Note that the follower's drain junction on vdd is now four times larger. Every SOA count was 0. The
-trimmed, function, trim_search, model and comparator_offset testbenches, the startup testbench under mismatch and
-the crossed corners were not rerun. The DC operating point of the loads does not change, but those benches were not
-simulated on the new circuits.
+before. The increase was not traced. Note that the follower's drain junction on vdd is now four times larger. Every SOA count was 0. On
+commit 6ebcdfa, with the same circuits, `signoff sim signoff/satbias.toml function --corner typical --samples 0`
+gave 1.0046 mA at code 16 and `signoff sim signoff/satbias.toml trimmed --corner slow --samples 0` gave iref 19.853
+to 20.050 uA and loads 0.9929 to 0.9995 mA, as before. The trimmed testbench at typical and fast and under mismatch,
+trim_search, model, comparator_offset, the startup testbench under mismatch and the crossed corners were not rerun.
 
 **Newton at the fast corner with an 80 um follower.** The first size of the long follower, 80 um by 8 um (commit
 243860e), stopped Newton at fast. The ripple testbench's operating point fell through gmin and source stepping to
