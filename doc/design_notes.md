@@ -732,8 +732,8 @@ The other benches of the same command and commit met their rows as before. start
 22.25 uA, a release of at most 0.0098 nA, a hold point of 99.88% at slow on the 1 ms ramp (5.9% at fast, where the
 row does not stand, as before) and a load peak of at most 100.01% (startup_overshoot). active gave 0.966 mA at
 typical. powerdown gave 0.036 uA at fast, and logic_loss 0.045 uA of vdd current at fast, against 0.035 and 0.037 uA
-before. The increase was not traced. Note that the follower's drain junction on vdd is now four times larger. Every SOA count was 0. On
-commit 6ebcdfa, with the same circuits, `signoff sim signoff/satbias.toml function --corner typical --samples 0`
+before. The increase was not traced. Note that the follower's drain junction on vdd is now four times larger.
+Every SOA count was 0. On commit 6ebcdfa, with the same circuits, `signoff sim signoff/satbias.toml function --corner typical --samples 0`
 gave 1.0046 mA at code 16 and `signoff sim signoff/satbias.toml trimmed --corner slow --samples 0` gave iref 19.853
 to 20.050 uA and loads 0.9929 to 0.9995 mA, as before. The trimmed testbench at typical and fast and under mismatch,
 trim_search, model, comparator_offset, the startup testbench under mismatch and the crossed corners were not rerun.
@@ -742,10 +742,10 @@ trim_search, model, comparator_offset, the startup testbench under mismatch and 
 243860e), stopped Newton at fast. The ripple testbench's operating point fell through gmin and source stepping to
 the zero state, which its check refused, and bandgap_loop and channel_loop at fast fell back to the transient
 operating point at each of their three solves, and took 211 and 201 s of wall time with two runs at a time, where
-bandgap_loop at fast on commit 5727551 took 35 s alone. The operating point of the ripple deck converged with `itl1=400` and not with 200, and the testbench keeps
-`itl1=1000`. Copies of the tree with the follower at 72 um by 8 um or 36 um by 4 um ran bandgap_loop at fast in
-30.5 and 28.8 s alone, with Newton converging directly, and with the first release's follower in 28.7 s. The follower is
-now 72 um wide. Note that whether Newton converges at fast from the settled state still depends on small changes of
+bandgap_loop at fast on commit 5727551 took 35 s alone. The operating point of the ripple deck converged
+with `itl1=400` and not with 200, and the testbench keeps `itl1=1000`. Copies of the tree with the follower at 72 um
+by 8 um or 36 um by 4 um ran bandgap_loop at fast in 30.5 and 28.8 s alone, with Newton converging directly, and
+with the first release's follower in 28.7 s. The follower is now 72 um wide. Note that whether Newton converges at fast from the settled state still depends on small changes of
 the netlist, as in Bandgap layout.
 
 ### Supply steps
@@ -786,7 +786,7 @@ These runs were made once on commit 0437706 and judge nothing.
 
 **Ten mismatch samples at slow.** `signoff sim signoff/satbias.toml ripple --corner slow --samples 10 -j 1 --out
 build/signoff/final_mismatch` put every sample's worst point at 2.51 MHz. The transient there (supply_ripple_mismatch)
-gave 0.884 to 0.975%, and the sweep's worst point 0.932 to 1.013%, so two samples (3 and 6, 1.013 and 1.005%) pass
+gave 0.884 to 0.975%, and the sweep's worst point 0.932 to 1.013%, so two samples (3 and 6, 1.013 and 1.005%) exceed
 the planned 1% in the sweep, while every transient stays under it. The same command on commit c0951ae, with the 80
 um follower, gave 0.883 to 0.975% and 0.932 to 1.013%.
 
@@ -798,14 +798,14 @@ um follower, gave 0.883 to 0.975% and 0.932 to 1.013%.
 | 2.6 V (the row) | held | 96.37 and 103.17% | 0.18 us |
 | 2.5 V | held | 93.32 and 104.67% | 0.24 us |
 | 2.45 V | held | 90.32 and 105.75% | 0.26 us |
-| 2.4 V | fell | 0 (bases at vss), then 100.04% at most | 0.92 us |
+| 2.4 V | fell | 0 (loads off), then 100.04% at most | 0.92 us |
 | 2.3 V | fell | 0, then 100.04% at most | 0.93 us |
 | 2.2 V | fell | 0, then 100.04% at most | 0.95 us |
 
 core-ready therefore falls between 2.45 and 2.4 V at slow, and a dip to 2.6 V is no restart. Below about 2.5 V the
 loads sag further, which fits the mirror's output cascodes running out of room above X (2.2 V at slow). This was not
-traced. After a dip that drops core-ready, the return is a wake-up: the loads come back without
-overshoot, within 2% about 0.93 us after the return edge starts. The row's cases with 20 ns edges instead of 100 ns
+traced. After a dip that drops core-ready, the return is a wake-up. The loads come back without overshoot, within
+2% about 0.93 us after the return edge starts. The row's cases with 20 ns edges instead of 100 ns
 gave 105.45 and 94.71%, so the 5% band holds for 100 ns edges with about 0.6% to spare, and not for 20 ns edges.
 
 ### Testbench failures met
