@@ -790,6 +790,10 @@ gave 0.884 to 0.975%, and the sweep's worst point 0.932 to 1.013%, so two sample
 the planned 1% in the sweep, while every transient stays under it. The same command on commit c0951ae, with the 80
 um follower, gave 0.883 to 0.975% and 0.932 to 1.013%.
 
+**Supply steps under mismatch at slow.** `signoff sim signoff/satbias.toml supply_step --corner slow --samples 4 -j 2`
+on commit 4e88904 (the same circuits) gave 104.32 to 104.60% and 95.49 to 95.76% over four samples (a sigma of about
+0.09%), and recovery within 0.267 us. The band of 95 to 105% is therefore about four sigma away in these samples.
+
 **Deeper dips and faster edges at slow.** Copies of the supply_step deck of that run, with vdd dipping from 3.0 V for
 2 us and back on 100 ns edges, gave:
 
