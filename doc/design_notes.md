@@ -792,7 +792,7 @@ um follower, gave 0.883 to 0.975% and 0.932 to 1.013%.
 
 **Supply steps under mismatch at slow.** `signoff sim signoff/satbias.toml supply_step --corner slow --samples 4 -j 2`
 on commit 4e88904 (the same circuits) gave 104.32 to 104.60% and 95.49 to 95.76% over four samples (a sigma of about
-0.09%), and recovery within 0.267 us. The band of 95 to 105% is therefore about four sigma away in these samples.
+0.09%), and recovery within 0.267 us. The worst sample is 0.40% inside the band of 95 to 105%, about four times that sigma.
 
 **Deeper dips and faster edges at slow.** Copies of the supply_step deck of that run, with vdd dipping from 3.0 V for
 2 us and back on 100 ns edges, gave:
