@@ -223,6 +223,54 @@ def test_soa_refuses_unfinished_or_garbled_logs():
         measure.soa_warnings(deck, log + "Vbc of q.xdut.xq1 has exceeded its maximum\n")
 
 
+
+def soa_log(name):
+    return (SOA_CASE / name).read_text()
+
+
+def test_soa_counts_the_substrate_warning_with_the_maxima():
+    deck, _ = soa_case()
+    counted, unset = measure.soa_warnings(deck, soa_log("both.log"))
+    assert counted == [("q.xdut.xopen.xbandgap.xq3a.qnpn13g2", "Vce"), ("q.xdut.xopen.xbandgap.xq4.qnpn13g2", "substrate")]
+    assert len(unset) == 1
+
+
+def test_soa_counts_each_substrate_line():
+    deck, _ = soa_case()
+    log = soa_log("both.log")
+    line = next(line for line in log.splitlines() if "juntion" in line)
+    counted, _ = measure.soa_warnings(deck, log.replace(line, "\n".join([line] * 5)))
+    assert [limit for _, limit in counted].count("substrate") == 5
+    assert len(counted) == 6
+
+
+def test_soa_log_without_warnings_counts_zero():
+    deck, _ = soa_case()
+    counted, unset = measure.soa_warnings(deck, soa_log("clean.log"))
+    assert counted == []
+    assert len(unset) == 1
+
+
+def test_soa_refuses_a_garbled_substrate_line():
+    deck, _ = soa_case()
+    with pytest.raises(measure.MeasureError, match="unread warning"):
+        measure.soa_warnings(deck, soa_log("garbled.log"))
+
+
+def test_soa_command_prints_the_count(tmp_path, capsys, monkeypatch):
+    deck = tmp_path / "run.sp"
+    deck.write_text(soa_case()[0])
+    monkeypatch.setattr(sys, "argv", ["measure.py", "soa", str(SOA_CASE / "both.log"), "--deck", str(deck)])
+    assert measure.main() == 0
+    out = capsys.readouterr().out
+    assert "soa_warnings = 2" in out
+    assert "xq4.qnpn13g2 forward-biases its substrate junction" in out
+    monkeypatch.setattr(sys, "argv", ["measure.py", "soa", str(SOA_CASE / "garbled.log"), "--deck", str(deck)])
+    assert measure.main() == 1
+    assert "soa_warnings" not in capsys.readouterr().out
+    monkeypatch.setattr(sys, "argv", ["measure.py", "soa", str(tmp_path / "missing.log"), "--deck", str(deck)])
+    assert measure.main() == 1
+
 # Devices of a cell by the nets they join
 
 NETLIST = """* two cells

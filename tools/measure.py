@@ -154,23 +154,33 @@ def loop(path):
 
 # Safe-operating-area warnings of ngspice
 
-WARNING = re.compile(rf"^Instance: (\S+) .*has exceeded (\w+)_max=({NUMBER}|inf)", re.M)
+WARNING = re.compile(rf"^Instance: (\S+) .*has exceeded (\w+)_max=({NUMBER}|inf)(?: \w+)?\s*$", re.M)
+SUBSTRATE = re.compile(r"^Instance: (\S+) Model: \S+ Time: \S+ substrate junc?tion is forward biased\s*$", re.M)
+WARNING_LIKE = re.compile(r"has exceeded|_max\b|forward.biased|substrate|junc?tion", re.I)
 UNSET_LIMIT = 1e99
 
 
 def soa_warnings(deck_text, log_text):
-    """(warnings against a device maximum, lines whose maximum is unset) of one run."""
+    """(warnings against a device maximum, lines whose maximum is unset) of one run.
+
+    ngspice prints the npn13G2 substrate warning as "substrate juntion is forward biased", and it counts as
+    a warning of its own limit "substrate".
+    """
     options = " ".join(line.lower() for line in deck_text.splitlines() if line.lower().startswith(".option"))
     if not re.search(r"\bwarn\s*=\s*1\b", options):
         raise MeasureError("the deck does not set .option warn=1, so ngspice checks no maximum")
     if not re.search(r"(?m)^Circuit: ", log_text) or "Simulation executed" not in log_text:
         raise MeasureError("the log shows no finished simulation")
     counted, unset = [], []
-    for instance, limit, value in WARNING.findall(log_text):
-        (unset if float(value) >= UNSET_LIMIT else counted).append((instance, limit))
-    stray = [line for line in log_text.splitlines() if "has exceeded" in line and not WARNING.match(line)]
-    if stray:
-        raise MeasureError(f"an unread warning line: {stray[0]}")
+    for line in log_text.splitlines():
+        exceeded, substrate = WARNING.match(line), SUBSTRATE.match(line)
+        if exceeded:
+            instance, limit, value = exceeded.groups()
+            (unset if float(value) >= UNSET_LIMIT else counted).append((instance, limit))
+        elif substrate:
+            counted.append((substrate[1], "substrate"))
+        elif WARNING_LIKE.search(line):
+            raise MeasureError(f"an unread warning line: {line}")
     return counted, unset
 
 
@@ -344,7 +354,10 @@ def main():
                 raise MeasureError("soa needs --deck")
             counted, unset = soa_warnings(Path(args.deck).read_text(), Path(args.path).read_text())
             for instance, limit in sorted(set(counted)):
-                print(f"soa: {instance} passes its {limit}_max")
+                if limit == "substrate":
+                    print(f"soa: {instance} forward-biases its substrate junction")
+                else:
+                    print(f"soa: {instance} passes its {limit}_max")
             print(f"soa_unset_lines = {len(unset)}")
             print(f"soa_warnings = {len(counted)}")
         else:

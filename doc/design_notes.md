@@ -816,6 +816,15 @@ runs had no bandgap layout, while fault_logic was caught with 13 failures. Run `
 configuration that holds only the logic_bench bench, the logic_failures row and fault_logic ran the faults check
 in 3 s at commit 5d2333e and gave the same catch.
 
+**SOA count without the substrate warning.** The SOA measurement counted only ngspice's "has exceeded" lines,
+but the npn13G2 model prints a forward-biased substrate junction as "substrate juntion is forward biased"
+(ngspice's spelling). Each wake-up at slow prints five such lines for the start-up detector's xq4 between 20.029
+and 20.036 us, just after en rises, and wakeup_soa still read 0 (`signoff sim signoff/satbias.toml wakeup
+--corner slow --samples 0` at commit beb8ebc). Each substrate line is now counted as a warning with the limit
+name "substrate", and any other line that reads like a warning fails the measurement. The same log now gives
+soa_warnings = 5, so wakeup_soa fails at slow until the detector's collector node is held through the enable
+edge.
+
 ## Crossed corners
 
 The sign-off corners pair the slow MOS devices with the low supply, the cold end and the worst-case passives and
