@@ -24,9 +24,14 @@ xloads base_lna base_mixer base_lo base_pa 0 four_loads
 .control
 * Find the kick and branch devices by the nets that their channels join
 * Extraction renumbers the bandgap's devices and splits their fingers, so the probes come from the run's own netlist.
-set kick_probes = ( `python3 $ROOT/tools/measure.py devices cells.spice --cell bandgap --instance xdut.xopen.xbandgap --gate sg --channel vdd a --channel vdd tail` )
-set branch_a_probes = ( `python3 $ROOT/tools/measure.py devices cells.spice --cell bandgap --instance xdut.xopen.xbandgap --gate pgate --channel vdd a` )
-set branch_b_probes = ( `python3 $ROOT/tools/measure.py devices cells.spice --cell bandgap --instance xdut.xopen.xbandgap --gate pgate --channel vdd b` )
+* ngspice lowers the case of a command in backquotes, so the project's path goes only into shell lines, and the
+* backquotes read the lists back from the run folder.
+shell 'python3 $ROOT/tools/measure.py devices cells.spice --cell bandgap --instance xdut.xopen.xbandgap --gate sg --channel vdd a --channel vdd tail > kick_probes.txt || echo Error: no kick devices'
+shell 'python3 $ROOT/tools/measure.py devices cells.spice --cell bandgap --instance xdut.xopen.xbandgap --gate pgate --channel vdd a > branch_a_probes.txt || echo Error: no branch a devices'
+shell 'python3 $ROOT/tools/measure.py devices cells.spice --cell bandgap --instance xdut.xopen.xbandgap --gate pgate --channel vdd b > branch_b_probes.txt || echo Error: no branch b devices'
+set kick_probes = ( `cat kick_probes.txt` )
+set branch_a_probes = ( `cat branch_a_probes.txt` )
+set branch_b_probes = ( `cat branch_b_probes.txt` )
 strcmp no_kick "$kick_probes[0]" ""
 strcmp no_branch_a "$branch_a_probes[0]" ""
 strcmp no_branch_b "$branch_b_probes[0]" ""
