@@ -825,6 +825,26 @@ name "substrate", and any other line that reads like a warning fails the measure
 soa_warnings = 5, so wakeup_soa fails at slow until the detector's collector node is held through the enable
 edge.
 
+**Start-up bench in a checkout with capital letters.** The start-up bench took its probe lists from
+`python3 $ROOT/tools/measure.py devices ...` in backquotes inside a `set` line, and ngspice lowers the case of a
+`set` line after signoff has put the project's path in place of $ROOT. In a copy of commit beb8ebc at
+/tmp/CapitalCheck/SatbiasOld, `signoff sim signoff/satbias.toml startup --corner typical --samples 0 --at
+ramp_time=1e-6` could not open /tmp/capitalcheck/satbiasold/tools/measure.py, printed "Error: the bandgap netlist
+gave no kick or branch device" and measured no start-up figure. The bench now writes each list into the run
+folder from a `shell` line, which keeps its case, and the backquotes only `cat` that file. From a copy of the tree
+of commit 624a952 at /tmp/CapitalCheck/Satbias the same command with `--at ramp_time=1e-6,1e-3` gave the figures of the
+worktree to every printed digit:
+
+| Ramp | iref | release | hold point | load peak | SOA warnings |
+|---|---|---|---|---|---|
+| 1 us | 20.117 uA | 1.0707e-5 nA | 300.16% | 100.13% | 0 |
+| 1 ms | 20.117 uA | 1.0707e-5 nA | 99.789% | 100.01% | 0 |
+
+No other deck or command bench puts the project's path into a line that ngspice lowers. The loop benches
+already use `shell`, signoff links the compiled logic of the co-simulated benches into each run folder, and the
+trimmed and model benches name the project's files in quoted `.include` lines and a `pre_osdi` line, which keep
+their case (checked with small decks under /tmp/CapitalCheck).
+
 ## Crossed corners
 
 The sign-off corners pair the slow MOS devices with the low supply, the cold end and the worst-case passives and
