@@ -4,7 +4,8 @@
 .include lib/logic_cosim.sp
 
 .param vdd=3.3 vdd_logic=1.2 tester_r=30k tester_c=5p
-.option method=gear reltol=1e-4
+* ngspice holds trtol at 1 in a deck with XSPICE devices unless xtrtol is set
+.option method=gear reltol=1e-4 xtrtol=7
 
 * Supplies ramp, logic first
 vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})
@@ -12,15 +13,15 @@ vsupply vdd 0 pwl(0 0 2u 0 5u {vdd})
 
 * Pin sources with 1 ns edges
 * The tester clock gives only the 24 cycles from the start's synchroniser to trim_done, because each edge
-* costs the run about 50 time steps.
-vclk clk_source 0 pulse(0 {vdd_logic} 13u 1n 1n 499n 1u 24)
+* costs the run time steps. It drives the logic's input bridge without a kit buffer, because trim_clk reaches
+* nothing else and the buffer's switching cost about 33 steps at each edge.
+vclk trim_clk 0 pulse(0 {vdd_logic} 13u 1n 1n 499n 1u 24)
 vrst rst_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})
 ven en_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})
 vstart start_source 0 pwl(0 0 12u 0 12.001u {vdd_logic} 14u {vdd_logic} 14.001u 0)
 vlow low 0 0
 
 * Pin drivers on vdd_logic
-xbuf_clk trim_clk clk_source vdd_logic 0 sg13g2_buf_1
 xbuf_rst rst_n rst_source vdd_logic 0 sg13g2_buf_1
 xbuf_en en en_source vdd_logic 0 sg13g2_buf_1
 xbuf_start trim_start start_source vdd_logic 0 sg13g2_buf_1

@@ -4,14 +4,16 @@
 .include lib/logic_cosim.sp
 
 .param vdd=3.3 vdd_logic=1.2
-.option method=gear reltol=1e-4
+* ngspice holds trtol at 1 in a deck with XSPICE devices unless xtrtol is set
+.option method=gear reltol=1e-4 xtrtol=7
 
 vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})
 vsupply vdd 0 pwl(0 0 2u 0 5u {vdd})
 
 * Search from 12 us, code 0 loaded at 41 us, sweep from 46 us
-* The tester clock stops after the load, because each edge costs the run about 50 time steps
-vclk clk_source 0 pulse(0 {vdd_logic} 13u 1n 1n 499n 1u 33)
+* The tester clock stops after the load, because each edge costs the run time steps. It drives the logic's
+* input bridge without a kit buffer, because trim_clk reaches nothing else.
+vclk trim_clk 0 pulse(0 {vdd_logic} 13u 1n 1n 499n 1u 33)
 vrst rst_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})
 ven en_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})
 vstart start_source 0 pwl(0 0 12u 0 12.001u {vdd_logic} 14u {vdd_logic} 14.001u 0)
@@ -25,7 +27,6 @@ vf2 f2 0 pulse(0 {vdd_logic} 52u 1n 1n 5.999u 12u)
 vf3 f3 0 pulse(0 {vdd_logic} 58u 1n 1n 11.999u 24u)
 vf4 f4 0 pulse(0 {vdd_logic} 70u 1n 1n 23.999u 48u)
 
-xbuf_clk trim_clk clk_source vdd_logic 0 sg13g2_buf_1
 xbuf_rst rst_n rst_source vdd_logic 0 sg13g2_buf_1
 xbuf_en en en_source vdd_logic 0 sg13g2_buf_1
 xbuf_start trim_start start_source vdd_logic 0 sg13g2_buf_1

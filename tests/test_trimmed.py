@@ -89,6 +89,15 @@ def test_decks_put_the_macro_first_and_the_code_on_pins():
     assert ".temp 125" in point and "pwl(0 0 0.5u 0 2.5u 3.0 12u 3.0 15u 3.6)" in point and "code_pins code=21" in point
 
 
+
+def test_search_deck_sets_its_own_tolerance_and_clock():
+    search = trimmed.search_deck(".temp -40\n", "/tmp/cells.spice", 1.08)
+    point = trimmed.point_deck(".temp -40\n", "/tmp/cells.spice", 1.08, 21, 125)
+    assert ".option method=gear reltol=1e-4 xtrtol=7" in search.splitlines()
+    assert ".option method=gear reltol=1e-4 trtol=3" in point.splitlines() and "xtrtol" not in point
+    assert "vclk trim_clk 0 pulse(0 1.08 11u 1n 1n 499n 1u 24)" in search.splitlines()
+    assert not any(line.startswith("xbuf_clk") for line in search.splitlines())
+
 def test_bandgap_origin_tells_schematic_from_extracted():
     schematic = (trimmed.ROOT / "circuits/bandgap.sp").read_text()
     assert trimmed.bandgap_origin("* cells\n" + schematic + "\n.subckt other a\n.ends\n") == "schematic"

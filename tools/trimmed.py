@@ -29,6 +29,12 @@ SETTLED_AFTER_US = 6
 WINDOW_US = 1
 SETTLED_PCT = 0.02
 
+# Truncation error tolerance of each deck. ngspice holds trtol at 1 in a deck with XSPICE devices unless xtrtol
+# is set, and the search deck takes ngspice's default of 7 that way. The point decks take 3, because at 7 the cold
+# point deck stopped in a load npn13G2.
+POINT_OPTIONS = "method=gear reltol=1e-4 trtol=3"
+SEARCH_OPTIONS = "method=gear reltol=1e-4 xtrtol=7"
+
 # Search timing in us. The 27 C points follow the search in the same run, with the code held by the logic, so
 # the supply leaves 3.3 V once the found code's iref has been read.
 SEARCH_READ_US = 36
@@ -48,9 +54,9 @@ def at_temperature(header, temperature):
     return re.sub(r"(?m)^\.temp\s.*$", f".temp {temperature}", header)
 
 
-def opening(title, header, netlist):
+def opening(title, header, netlist, options=POINT_OPTIONS):
     return [f"* {title}", header.rstrip(), f'.include "{netlist}"', f'.include "{ROOT}/circuits/satbias_analog.sp"',
-            f'.include "{ROOT}/benches/lib/fixture.sp"', ".option method=gear reltol=1e-4 trtol=1", *MACRO]
+            f'.include "{ROOT}/benches/lib/fixture.sp"', f".option {options}", *MACRO]
 
 
 def search_deck(header, netlist, vdd_logic):
@@ -63,19 +69,20 @@ def search_deck(header, netlist, vdd_logic):
     supply = (f"pwl(0 0 1u 0 3u 3.3 {SEARCH_END_US}u 3.3 {offset + RAMP_END_US}u {low} "
               f"{offset + SUPPLY_STEP_US}u {low} {offset + SUPPLY_STEP_US + SUPPLY_RAMP_US}u {high})")
     return "\n".join([
-        *opening("satbias trim search", at_temperature(header, TRIM_TEMP), netlist),
+        *opening("satbias trim search", at_temperature(header, TRIM_TEMP), netlist, SEARCH_OPTIONS),
         '.include "logic_cosim.sp"',
         f"vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})",
         f"vsupply vdd 0 {supply}",
-        # Clock only the 24 cycles from the start's synchroniser to trim_done, because each edge costs about 50 steps
-        f"vclk clk_source 0 pulse(0 {vdd_logic} 11u 1n 1n 499n 1u 24)",
+        # Clock only the 24 cycles from the start's synchroniser to trim_done. The clock drives the logic's input
+        # bridge directly, because trim_clk reaches nothing else, and a kit buffer's switching cost about 33 time
+        # steps at each edge.
+        f"vclk trim_clk 0 pulse(0 {vdd_logic} 11u 1n 1n 499n 1u 24)",
         f"vrst rst_source 0 pwl(0 0 4u 0 4.001u {vdd_logic})",
         # Power up with en high, because after a separate enable at 4 us an idle load npn13G2 stopped the search
         # at typical with timestep too small.
         f"ven en_source 0 {vdd_logic}",
         f"vstart start_source 0 pwl(0 0 10u 0 10.001u {vdd_logic} 12u {vdd_logic} 12.001u 0)",
         "vlow low 0 0",
-        "xbuf_clk trim_clk clk_source vdd_logic 0 sg13g2_buf_1",
         "xbuf_rst rst_n rst_source vdd_logic 0 sg13g2_buf_1",
         "xbuf_en en en_source vdd_logic 0 sg13g2_buf_1",
         "xbuf_start trim_start start_source vdd_logic 0 sg13g2_buf_1",
