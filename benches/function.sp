@@ -12,9 +12,9 @@ vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})
 vsupply vdd 0 pwl(0 0 2u 0 5u {vdd})
 
 * Pin sources with 1 ns edges
-* The tester clock gives only the 24 cycles from the start's synchroniser to trim_done, because each edge
-* costs the run time steps. It drives the logic's input bridge without a kit buffer, because trim_clk reaches
-* nothing else and the buffer's switching cost about 33 steps at each edge.
+* The tester clock gives only the 24 cycles from the start's synchroniser to trim_done, because every edge
+* costs the run tens of time steps. It drives the logic's input bridge without a kit buffer, because trim_clk
+* reaches nothing else and the buffer's switching cost about 33 steps at each edge.
 vclk trim_clk 0 pulse(0 {vdd_logic} 13u 1n 1n 499n 1u 24)
 vrst rst_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})
 ven en_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})

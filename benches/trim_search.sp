@@ -11,8 +11,8 @@ vlogic vdd_logic 0 pwl(0 0 1u {vdd_logic})
 vsupply vdd 0 pwl(0 0 2u 0 5u {vdd})
 
 * Search from 12 us, code 0 loaded at 41 us, sweep from 46 us
-* The tester clock stops after the load, because each edge costs the run time steps. It drives the logic's
-* input bridge without a kit buffer, because trim_clk reaches nothing else.
+* The tester clock stops after the load, because every edge costs the run tens of time steps. It drives the
+* logic's input bridge without a kit buffer, because trim_clk reaches nothing else.
 vclk trim_clk 0 pulse(0 {vdd_logic} 13u 1n 1n 499n 1u 33)
 vrst rst_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})
 ven en_source 0 pwl(0 0 6u 0 6.001u {vdd_logic})

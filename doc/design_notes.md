@@ -845,6 +845,71 @@ already use `shell`, signoff links the compiled logic of the co-simulated benche
 trimmed and model benches name the project's files in quoted `.include` lines and a `pre_osdi` line, which keep
 their case (checked with small decks under /tmp/CapitalCheck).
 
+**trtol held at 1 in the co-simulated decks.** ngspice sets trtol to 1 in any deck that holds an XSPICE device
+(the co-simulated logic and its bridges) unless `.option xtrtol` names another value, so the function,
+function_iref_open and trim_search testbenches and the trimmed testbench's search deck all ran at trtol=1,
+whatever their option lines said. In a copy of the search deck of `signoff sim signoff/satbias.toml trimmed
+--corner typical --samples 0` at commit beb8ebc, run alone with `rusage all`, trtol=7 on its option line changed
+nothing (32494 Newton iterations either way), and `xtrtol=7` brought the deck to 19403. The tester clock reached
+the logic's input bridge through a kit buffer, whose switching took about 33 time steps at every edge, and
+trim_clk drives nothing else. With the pulse source on the bridge directly the deck took 13829 iterations and
+81.5 s of user time against 176.6 s, with the same found code and every printed figure the same. The point decks
+have no XSPICE device. At trtol=3 instead of 1 the cold point deck took 3887 iterations instead of 6466 (25.4 s
+against 51.5 s) with the same figures. trtol=7 had stopped the cold point deck in a load npn13G2 before (see
+Trimmed points), so 3 is kept.
+
+**CPU time of the sign-off, second release.** The co-simulated decks now set `xtrtol=7` and clock the logic
+without a kit buffer, the trimmed point decks run at trtol=3, and the wakeup testbench enables at 10 us and
+stops at 20 us instead of 20 and 30 us. The table gives the user CPU time of `signoff sim signoff/satbias.toml
+BENCH --corner CORNER --samples 0` under `/usr/bin/time`, once on the tree of commit beb8ebc and once on that of
+commit d0797ee (14594f8 for wakeup), with two to four other simulations running on the machine. The slow row of
+trimmed is `--samples 20 -j 2`, which runs the nominal slow corner and the 20 samples.
+
+| Testbench | Corner | Runs | Before | After |
+|---|---|---|---|---|
+| trimmed | typical | 1 | 237.6 s | 118.1 s |
+| trimmed | slow, nominal and 20 samples | 21 | 5347.4 s | 2809.7 s |
+| trimmed | fast | 1 | 261.5 s | 138.3 s |
+| function | typical | 1 | 214.3 s | 100.1 s |
+| function | slow | 1 | 220.0 s | 101.2 s |
+| function | fast | 1 | 191.8 s | 92.9 s |
+| function_iref_open | typical | 1 | 195.1 s | 87.4 s |
+| trim_search | typical | 1 | 297.1 s | 120.9 s |
+| trim_search | slow | 1 | 309.6 s | 159.4 s |
+| trim_search | fast | 1 | 314.1 s | 152.8 s |
+| wakeup | typical | 1 | 96.4 s | 72.8 s |
+| wakeup | slow | 1 | 110.6 s | 81.8 s |
+| wakeup | fast | 1 | 102.1 s | 75.4 s |
+
+These runs took 8108 s before and 4344 s after, 62.7 CPU-minutes less on this machine, where each run took about
+twice the time per run that the README's table gives. At the shares above, the README's table (trimmed 45.0,
+function 6.1, trim_search 5.8 and a quarter of the 5.6 minutes of the four short testbenches) drops by about 28
+CPU-minutes. The figures agree as follows:
+
+| Testbench | Figures |
+|---|---|
+| trimmed, typical, slow and fast | the same found code and every printed figure the same to five digits |
+| trimmed, 20 slow samples | the same found codes, search iref, iref at all six points, replica collectors and load currents at -40 and 125 C to five digits; the load currents at 27 C moved by up to 12.3% (see below) |
+| function and function_iref_open | every figure the same to every printed digit (7 digits), at every corner |
+| trim_search | the same found code, best code and code error; the swept iref voltages within 2.2 uV (0.0005%) |
+| wakeup | settling within 0.0022 us (1.2489 to 1.2467, 1.8281 to 1.8290 and 1.1004 to 1.0987 us), peak within 0.001%, iref and SOA counts the same |
+
+The load currents at 27 C under mismatch moved because the fixture's 40 load units draw their mismatch after
+the macro and the pin buffers, and the search deck now holds one buffer less, so its load units draw other
+values. Their spread is the same (sigma 0.104 mA over the 20 samples before and after, 0.7796 to 1.3018 mA before
+and 0.7867 to 1.3234 mA after). Note that the load units of the search deck and of the point decks were already
+different draws before this change, so a load current under mismatch at 27 C and the same channel's at -40 or
+125 C do not come from the same devices. No row judges the load current under mismatch today.
+
+The comparator_offset testbench holds XSPICE bridges as well, and with `xtrtol=7` its 30 typical samples took
+VARTIME s of user time against BASETIME s. COMPARATOR_RESULT
+
+The SOA count now includes the substrate warning, and the runs above show five warnings for the start-up
+detector's xq4 right after the enable edge in every wakeup run at slow (the same before and after the wakeup
+change) and in the vdd_logic-loss testbench at every corner (4.024 to 4.034 us, after en rises at 4 us), so
+wakeup_soa and logic_loss_soa fail until that node is held through the enable edge. The powerdown testbench
+counted none at typical and slow.
+
 ## Crossed corners
 
 The sign-off corners pair the slow MOS devices with the low supply, the cold end and the worst-case passives and
