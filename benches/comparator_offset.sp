@@ -4,7 +4,8 @@
 .param vdd=3.3 vdd_logic=1.2
 
 * A decision at the threshold needs tight node tolerance and many iterations
-.option itl4=1000 vntol=1e-5
+* ngspice holds trtol at 1 in a deck with XSPICE devices unless xtrtol is set
+.option itl4=1000 vntol=1e-5 xtrtol=7
 
 vlogic vdd_logic 0 {vdd_logic}
 vsupply vdd 0 {vdd}

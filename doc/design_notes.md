@@ -859,11 +859,14 @@ against 51.5 s) with the same figures. trtol=7 had stopped the cold point deck i
 Trimmed points), so 3 is kept.
 
 **CPU time of the sign-off, second release.** The co-simulated decks now set `xtrtol=7` and clock the logic
-without a kit buffer, the trimmed point decks run at trtol=3, and the wakeup testbench enables at 10 us and
-stops at 20 us instead of 20 and 30 us. The table gives the user CPU time of `signoff sim signoff/satbias.toml
-BENCH --corner CORNER --samples 0` under `/usr/bin/time`, once on the tree of commit beb8ebc and once on that of
-commit d0797ee (14594f8 for wakeup), with two to four other simulations running on the machine. The slow row of
-trimmed is `--samples 20 -j 2`, which runs the nominal slow corner and the 20 samples.
+without a kit buffer, the trimmed point decks run at trtol=3, the comparator_offset testbench (whose strobe
+passes XSPICE bridges) sets `xtrtol=7` as well, and the wakeup testbench enables at 10 us and stops at 20 us
+instead of 20 and 30 us. The table gives the user CPU time of `signoff sim signoff/satbias.toml BENCH --corner
+CORNER --samples 0` under `/usr/bin/time`, once on the tree of commit beb8ebc and once on that of commit d0797ee
+(14594f8 for wakeup), with two to four other simulations running on the machine. The slow row of trimmed is
+`--samples 20 -j 2`, which runs the nominal slow corner and the 20 samples, and each comparator_offset row is
+`--samples 30 -j 1`, before and after run side by side (the after tree is that of commit 7c65632 with the option
+line of the next commit).
 
 | Testbench | Corner | Runs | Before | After |
 |---|---|---|---|---|
@@ -880,11 +883,14 @@ trimmed is `--samples 20 -j 2`, which runs the nominal slow corner and the 20 sa
 | wakeup | typical | 1 | 96.4 s | 72.8 s |
 | wakeup | slow | 1 | 110.6 s | 81.8 s |
 | wakeup | fast | 1 | 102.1 s | 75.4 s |
+| comparator_offset | typical | 30 | 362.2 s | 273.8 s |
+| comparator_offset | slow | 30 | 348.6 s | 237.4 s |
+| comparator_offset | fast | 30 | 342.1 s | 243.8 s |
 
-These runs took 8108 s before and 4344 s after, 62.7 CPU-minutes less on this machine, where each run took about
-twice the time per run that the README's table gives. At the shares above, the README's table (trimmed 45.0,
-function 6.1, trim_search 5.8 and a quarter of the 5.6 minutes of the four short testbenches) drops by about 28
-CPU-minutes. The figures agree as follows:
+These runs took 8951 s before and 4866 s after, 68.1 CPU-minutes less on this machine, where each run took about
+twice the time that the README's table gives. At the shares above, the README's table (trimmed 45.0, function
+6.1, trim_search 5.8, comparator_offset 8.1 and a quarter of the 5.6 minutes of the four short testbenches)
+drops by about 30 CPU-minutes. The figures agree as follows:
 
 | Testbench | Figures |
 |---|---|
@@ -893,6 +899,7 @@ CPU-minutes. The figures agree as follows:
 | function and function_iref_open | every figure the same to every printed digit (7 digits), at every corner |
 | trim_search | the same found code, best code and code error; the swept iref voltages within 2.2 uV (0.0005%) |
 | wakeup | settling within 0.0022 us (1.2489 to 1.2467, 1.8281 to 1.8290 and 1.1004 to 1.0987 us), peak within 0.001%, iref and SOA counts the same |
+| comparator_offset | every offset the same at typical and slow, and at fast all but sample 14, which moved by one step of the search (0.3204 to 0.2889 mV); sigma 0.8459, 0.7922 and 0.9988 mV against 0.8459, 0.7922 and 0.9988 mV; kickback within 0.0002 mV |
 
 The load currents at 27 C under mismatch moved because the fixture's 40 load units draw their mismatch after
 the macro and the pin buffers, and the search deck now holds one buffer less, so its load units draw other
@@ -900,9 +907,6 @@ values. Their spread is the same (sigma 0.104 mA over the 20 samples before and 
 and 0.7867 to 1.3234 mA after). Note that the load units of the search deck and of the point decks were already
 different draws before this change, so a load current under mismatch at 27 C and the same channel's at -40 or
 125 C do not come from the same devices. No row judges the load current under mismatch today.
-
-The comparator_offset testbench holds XSPICE bridges as well, and with `xtrtol=7` its 30 typical samples took
-VARTIME s of user time against BASETIME s. COMPARATOR_RESULT
 
 The SOA count now includes the substrate warning, and the runs above show five warnings for the start-up
 detector's xq4 right after the enable edge in every wakeup run at slow (the same before and after the wakeup
