@@ -865,8 +865,7 @@ instead of 20 and 30 us. The table gives the user CPU time of `signoff sim signo
 CORNER --samples 0` under `/usr/bin/time`, once on the tree of commit beb8ebc and once on that of commit d0797ee
 (14594f8 for wakeup), with two to four other simulations running on the machine. The slow row of trimmed is
 `--samples 20 -j 2`, which runs the nominal slow corner and the 20 samples, and each comparator_offset row is
-`--samples 30 -j 1`, before and after run side by side (the after tree is that of commit 7c65632 with the option
-line of the next commit).
+`--samples 30 -j 1`, before and after run side by side (after with the comparator deck of commit ac61e8b).
 
 | Testbench | Corner | Runs | Before | After |
 |---|---|---|---|---|
@@ -899,7 +898,7 @@ drops by about 30 CPU-minutes. The figures agree as follows:
 | function and function_iref_open | every figure the same to every printed digit (7 digits), at every corner |
 | trim_search | the same found code, best code and code error; the swept iref voltages within 2.2 uV (0.0005%) |
 | wakeup | settling within 0.0022 us (1.2489 to 1.2467, 1.8281 to 1.8290 and 1.1004 to 1.0987 us), peak within 0.001%, iref and SOA counts the same |
-| comparator_offset | every offset the same at typical and slow, and at fast all but sample 14, which moved by one step of the search (0.3204 to 0.2889 mV); sigma 0.8459, 0.7922 and 0.9988 mV against 0.8459, 0.7922 and 0.9988 mV; kickback within 0.0002 mV |
+| comparator_offset | every offset the same at typical and slow, and at fast all but sample 14, which moved by one step of the search (0.3204 to 0.2889 mV); sigma 0.84589, 0.79221 and 0.99875 mV before and 0.84589, 0.79221 and 0.99882 mV after; kickback within 0.0002 mV |
 
 The load currents at 27 C under mismatch moved because the fixture's 40 load units draw their mismatch after
 the macro and the pin buffers, and the search deck now holds one buffer less, so its load units draw other
@@ -912,7 +911,9 @@ The SOA count now includes the substrate warning, and the runs above show five w
 detector's xq4 right after the enable edge in every wakeup run at slow (the same before and after the wakeup
 change) and in the vdd_logic-loss testbench at every corner (4.024 to 4.034 us, after en rises at 4 us), so
 wakeup_soa and logic_loss_soa fail until that node is held through the enable edge. The powerdown testbench
-counted none at typical and slow.
+counted none at any corner, and the startup testbench none at any corner on either ramp (`signoff sim
+signoff/satbias.toml startup --corner slow --samples 0 --at ramp_time=1e-6,1e-3`, and the same at fast, on the
+tree of commit d0797ee).
 
 ## Crossed corners
 
