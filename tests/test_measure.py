@@ -393,3 +393,11 @@ def test_nodesets_refuse_missing_or_garbled_input():
         measure.free_bases([CELLS.replace(".ends channel", ""), DECK])
     with pytest.raises(measure.MeasureError):
         measure.free_bases([CELLS, DECK.replace("xload coll base_lna 0 unit", "xload coll base_lna unit")])
+
+
+def test_soa_reads_measures_named_like_limits_as_no_warning():
+    deck, _ = soa_case()
+    log = soa_log("clean.log").replace("Note: Simulation executed", "ready_gap_max       =  5.414323e-04 at=  1.200090e-05\nsubstrate_mv = 3\nNote: Simulation executed")
+    counted, unset = measure.soa_warnings(deck, log)
+    assert counted == []
+    assert unset == measure.soa_warnings(deck, soa_log("clean.log"))[1]

@@ -156,7 +156,7 @@ def loop(path):
 
 WARNING = re.compile(rf"^Instance: (\S+) .*has exceeded (\w+)_max=({NUMBER}|inf)(?: \w+)?\s*$", re.M)
 SUBSTRATE = re.compile(r"^Instance: (\S+) Model: \S+ Time: \S+ substrate junc?tion is forward biased\s*$", re.M)
-WARNING_LIKE = re.compile(r"has exceeded|_max\b|forward.biased|substrate|junc?tion", re.I)
+WARNING_LIKE = re.compile(r"^Instance: |has exceeded|forward.biased", re.I)
 UNSET_LIMIT = 1e99
 
 
