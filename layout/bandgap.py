@@ -30,11 +30,11 @@ VIA = 0.19
 FINGER_GAP = 0.3
 
 # Resistor array
-STRIP_L = 16.865
+STRIP_L = 12.66
 STRIP_PITCH = 1.3
 R1_GROUPS = 17
-R1_PARALLEL = 5
-R2_UNITS = 25
+R1_PARALLEL = 4
+R2_UNITS = 33
 
 PORTS = ["vdd", "vss", "en", "en_b", "ota_out", "pgate", "icore"]
 
@@ -413,9 +413,9 @@ def build(global_nets):
     drawing.square("via4", cap_x + 10.5, cap_y - 3.8, VIA)
     router.channel(resistor_top, base, global_nets, above=cap_pins)
 
-    # Bipolar array: Q1 in the middle of the eight Q2 units
+    # Bipolar array: Q1's four units in the middle, the 32 Q2 units around them
     ring_x, ring_y = 0.0, cap_y - 4.0
-    array = [["c", "c", "c"], ["c", "a", "c"], ["c", "c", "c"]]
+    array = [["a" if 2 <= line <= 3 and 2 <= column <= 3 else "c" for column in range(6)] for line in range(6)]
     y = ring_y + 1.5
     rows = []
     for index, nets in enumerate(array):
@@ -423,7 +423,7 @@ def build(global_nets):
         for net in nets:
             row.npn(net, net, "vss")
         rows.append(row)
-        if index < 2:
+        if index < len(array) - 1:
             y = router.channel(row.pins, row.top + 0.2, global_nets) + 0.3
     top_row = rows[-1]
     array_box = (ring_x, ring_y, max(r.right for r in rows) + 1.5, top_row.top + 1.5)
