@@ -178,10 +178,11 @@ xmsurgesink surge en vss vss sg13_hv_nmos w=0.7u l=20u as=0.238p ad=0.238p ps=2.
 xmclamp vdd surge pgate vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * power-down clamps
+* The detector's collector cg has no clamp of its own and rests a diode drop above the clamped cgm. A clamp on cg
+* left it 0.26 V under vss once en rose, which forward-biased the substrate junction of xq4.
 xmoffp pgate en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffs sg en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffdet det en vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmoffcg cg en_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffcgm cgm en_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffd d1 en_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoffo o1 en_b vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u

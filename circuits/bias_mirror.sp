@@ -6,19 +6,19 @@
 xbias gate imaster vss rppd w=1u l=58u $ about 15 kohm, 0.3 V across the sources
 
 * input branch
-xin_src in_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ 16 units of 2u, gm/ID 6 at L 2.4u (between the 2u and 4u tables), 0.63 uA/um, gate area for 0.3% matching
+xin_src in_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ 16 units of 1u, gm/ID 6.5 at L 1u, 1.25 uA/um, four times the earlier gate area
 xin_cas gate imaster in_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ gm/ID 8 at L 0.6u, 1.4 uA/um
 
 * reference output, 1:1
-xref_src ref_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ 16 units of 1.25 uA, same as in_src
+xref_src ref_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ 16 units of 1.25 uA, same as in_src
 xref_cas iref imaster ref_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
 
 * channel 1 output, 1:5
-xch1_src0 ch1_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch1_src1 ch1_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch1_src2 ch1_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch1_src3 ch1_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch1_src4 ch1_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
+xch1_src0 ch1_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch1_src1 ch1_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch1_src2 ch1_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch1_src3 ch1_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch1_src4 ch1_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
 xch1_cas0 ich1 imaster ch1_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
 xch1_cas1 ich1 imaster ch1_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
 xch1_cas2 ich1 imaster ch1_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
@@ -26,11 +26,11 @@ xch1_cas3 ich1 imaster ch1_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38
 xch1_cas4 ich1 imaster ch1_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
 
 * channel 2 output, 1:5
-xch2_src0 ch2_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch2_src1 ch2_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch2_src2 ch2_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch2_src3 ch2_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch2_src4 ch2_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
+xch2_src0 ch2_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch2_src1 ch2_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch2_src2 ch2_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch2_src3 ch2_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch2_src4 ch2_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
 xch2_cas0 ich2 imaster ch2_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
 xch2_cas1 ich2 imaster ch2_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
 xch2_cas2 ich2 imaster ch2_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
@@ -38,11 +38,11 @@ xch2_cas3 ich2 imaster ch2_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38
 xch2_cas4 ich2 imaster ch2_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
 
 * channel 3 output, 1:5
-xch3_src0 ch3_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch3_src1 ch3_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch3_src2 ch3_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch3_src3 ch3_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch3_src4 ch3_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
+xch3_src0 ch3_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch3_src1 ch3_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch3_src2 ch3_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch3_src3 ch3_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch3_src4 ch3_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
 xch3_cas0 ich3 imaster ch3_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
 xch3_cas1 ich3 imaster ch3_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
 xch3_cas2 ich3 imaster ch3_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
@@ -50,11 +50,11 @@ xch3_cas3 ich3 imaster ch3_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38
 xch3_cas4 ich3 imaster ch3_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
 
 * channel 4 output, 1:5
-xch4_src0 ch4_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch4_src1 ch4_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch4_src2 ch4_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch4_src3 ch4_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
-xch4_src4 ch4_d gate vdd vdd sg13_hv_pmos w=32u l=2.4u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ one iref leg
+xch4_src0 ch4_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch4_src1 ch4_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch4_src2 ch4_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch4_src3 ch4_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
+xch4_src4 ch4_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ one iref leg
 xch4_cas0 ich4 imaster ch4_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
 xch4_cas1 ich4 imaster ch4_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit
 xch4_cas2 ich4 imaster ch4_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ one unit

@@ -454,7 +454,7 @@ def build(global_nets):
     row.mos(nmos, 2, 0.5, 1, "vdd", "surge", "pgate")
     row.mos(nmos, 2, 2, 2, "cgm", "cgm", "vss")
     row.mos(nmos, 2, 2, 2, "det", "cgm", "vss")
-    for drain in ("cg", "cgm", "d1", "o1"):
+    for drain in ("cgm", "d1", "o1"):
         row.mos(nmos, 1, 0.5, 1, drain, "en_b", "vss")
     box = enclose(drawing, row, "vss", "p")
     row.x = box[2] + 1.0
