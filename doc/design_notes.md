@@ -1117,3 +1117,101 @@ model deck now uses the transistor deck's transients, and the long records use a
 
 **Reset in a deck with the compiled model.** `alterparam` followed by `reset` left ngspice with "incomplete or
 empty netlist" in the model deck. Only the block deck changes its supply, so only it re-reads its circuit.
+
+## Reference spread under mismatch
+
+Before the change below, the untrimmed reference at code 16 spread by 5.4% (one sigma) in six fast samples of
+the startup testbench on the 1 ms ramp, while the trim search reaches only 16.93 to 24.81 uA untrimmed (codes 0
+and 31 raise trim_error). The spread was traced to its device groups and then cut at its largest terms.
+
+### Terms by device group
+
+The terms come from a reduced deck, not from a project testbench. It holds bandgap, trim_dac and bias_mirror
+from their schematics, with the DAC at code 16, the mirror enabled, the four channel legs into 1.5 V and iref
+into 30 kohm. The supply ramps from zero in 1 us, and iref is read from 26 to 31 us. Every MOS, npn13G2 and
+rppd instance outside the group under test is given `mm_ok=0`, the instance parameter with which the kit's
+cards switch an instance's mismatch off, so each group is drawn alone with the seeds 1 to 16. One more set
+draws every instance. The decks ran at ff and at ss, both at 27 C and 3.3 V, on the circuits of commit beb8ebc.
+
+| Group | Instances | ff | ss |
+|---|---|---|---|
+| Q1 | xq1 | 1.99% | 1.98% |
+| Mirror input branch | xin_src, xin_cas, xbias of bias_mirror | 1.49% | 1.52% |
+| Core PMOS sources | xmpa, xmpb, xmpo | 1.26% | 1.29% |
+| OTA | xmina, xminb, xmla, xmlb, xmtail | 1.01% | 1.00% |
+| iref leg | xref_src, xref_cas | 0.97% | 1.00% |
+| DAC input branch | xin_cas, xin_sw, xin_src of trim_dac | 0.91% | 0.93% |
+| Q2 | xq2a to xq2h | 0.73% | 0.72% |
+| DAC cells | base, half units, bits, xbias | 0.70% | 0.71% |
+| Core resistors | R1, R2a, R2b | 0.11% | 0.11% |
+| Root sum of squares | | 3.40% | 3.43% |
+| Every instance drawn | | 2.84% | 2.84% |
+
+Each figure is the standard deviation of iref over 16 samples as a share of its mean. The nominal iref is
+22.218 uA at ff and 18.374 uA at ss. With 16 samples a sigma is known to about 18%, which covers the gap
+between the sum and the set with every instance drawn. Q1 leads, because the kit draws the emitter area of each
+npn13G2 instance once with a 10% sigma, whatever Nx is. The mirror's two 4.8 um2 sources at L = 0.6 um come
+next, through their threshold and the 3 nm sigma of their length.
+
+### Redesigned core and mirror
+
+Q1 is now four separate npn13G2 units and Q2 32, drawn as one 6 x 6 array with Q1's units at its centre. With
+four times Q1's area the least-curvature ratio of R2 to R1 moves from 7.35 to about 7.76. A sweep of R1's strip
+length on the reduced deck without mismatch, at typical with R2 held at 25 strips of 16.865 um, gave these
+figures for iref.
+
+| R2 over R1 | -40 C | 27 C | 125 C | 125 C against -40 C |
+|---|---|---|---|---|
+| 8.36 | 20.234 uA | 20.442 uA | 20.578 uA | +1.68% |
+| 8.14 | 20.057 uA | 20.214 uA | 20.275 uA | +1.08% |
+| 7.94 | 19.890 uA | 19.998 uA | 19.988 uA | +0.49% |
+| 7.74 | 19.730 uA | 19.791 uA | 19.715 uA | -0.08% |
+| 7.35 | 19.409 uA | 19.377 uA | 19.166 uA | -1.26% |
+
+R2a and R2b are now 33 strips each and R1 is 17 groups of four strips in parallel, all 12.66 um long (3.32 kohm),
+which gives 132/17 = 7.76 and 10 uA a branch. On the same deck iref reads 19.811, 19.886 and 19.828 uA at -40,
+27 and 125 C at typical (0.39% from least to greatest with 42 C included), 18.114 to 18.207 uA at ss and 21.891
+to 21.981 uA at ff, all at 3.3 V.
+
+The mirror's input source, the iref leg and the unit of each channel leg are now 16u/1.2u, 16 fingers of 1 um,
+four times the earlier gate area. The DAC was left as it is. Its ratio rests on 40 input units against 79.5
+cell units of the same device, so a larger input means a larger DAC throughout, and icore must charge its gate.
+
+### Failures met
+
+**Trace decks stopped at the slow corner.** The first set at ss stopped with "timestep too small" at 1.16 us in
+the detector's xq4, just after the supply ramp, with the HBT temperature limiter reading NaN. `trtol=1`, as in
+the startup testbench, and a largest step of 100 ns let every run finish. The ff set ran before the change,
+with a largest step of 200 ns.
+
+**Mirror legs at 16 times the gate area.** With the input source, the iref leg and each channel leg unit at
+32u/2.4u (16 fingers of 2 um), the wakeup testbench at slow settled in 2.197 us, against 2 us, and four channel
+replicas passed Vce 1.6 V (1.603 to 1.617 V at 21.93 us) on the tree of commit 07ef872 (`signoff sim
+signoff/satbias.toml wakeup --corner slow --samples 0`). The gate line then carries 22 legs of 77 um2, about
+5 pF, which the DAC's 20 uA discharges together with the 2.9 pF on imaster. In a rerun of that deck with the
+inner nodes saved, ready rose at 21.3 us and the mirror's gate took until 22.0 us to fall from 3.0 to 1.97 V.
+At four times the earlier area the same testbench settled in 1.974 us with no warning, so the mirror stays there.
+
+**Wake-up at slow close to its limit.** With the detector change below, the wakeup testbench at slow settles in
+1.9977 us (`signoff sim signoff/satbias.toml wakeup powerdown logic_loss startup --samples 0 -j 2` at commit
+383b8ca), against 1.828 us before the change. The core-ready gate's 0.25 us delay is the obvious place to win
+time back, but a shorter delay has not been run on the supply-ramp rows.
+
+## Start-up detector substrate junction
+
+Every wake-up at slow printed five "substrate juntion is forward biased" warnings (ngspice's spelling) for the
+detector's xq4 just after en rose. ngspice prints it when an npn13G2's substrate node is more than 0.2 V above its
+inner collector. In a rerun of the wakeup testbench at slow (tree of commit 07ef872, nodes of the detector saved),
+en_hb fell from 3 V to 0 V in about 4 ns at 20 us, and the collector cg fell to -0.33 V and cgm to -0.22 V. Both
+stayed under vss for about 0.5 us, until the core's current reached xmsense. Nothing else drives either node
+between the edge and that moment, so the charge that the falling clamp gates couple in has nowhere to go.
+
+In a reduced deck of the bandgap, DAC and mirror with en stepped at ss, -40 C and 3.0 V, a clamp on cg of
+0.45u/0.45u instead of 1u/0.5u still left cg at -0.24 V, and removing the clamp on cg left cg at +0.31 V
+(+0.20 V at tt and 27 C, +0.14 V at ff and 125 C) with no warning. The clamp on cg is therefore gone. In
+power-down cg rests a diode drop above cgm, whose clamp stays and resets the detector, and cgm's own dip of
+about -0.06 V is at xq4's emitter, which has no junction to the substrate. The layout drops the device too.
+
+`grep -c juntion` finds none in the run logs of the wakeup, powerdown and logic_loss testbenches at every corner,
+or of the startup testbench at every corner on both ramps (`signoff sim signoff/satbias.toml wakeup powerdown
+logic_loss startup --samples 0 -j 2` at commit 383b8ca), and every row of those testbenches is met.
