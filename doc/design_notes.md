@@ -1177,6 +1177,18 @@ The mirror's input source, the iref leg and the unit of each channel leg are now
 four times the earlier gate area. The DAC was left as it is. Its ratio rests on 40 input units against 79.5
 cell units of the same device, so a larger input means a larger DAC throughout, and icore must charge its gate.
 
+### Trimmed reference under mismatch
+
+Before the change, the stretch row reference_trimmed_mismatch (19.6 to 20.4 uA after one trim at 27 C, at -40, 27
+and 125 C and at 3.0 and 3.6 V, 20 samples at slow) missed 5 of its 120 points, worst 19.359 uA in sample 17 at
+-40 C and 3.0 V. The first attempt to meet it is the redesign above, made for the untrimmed spread.
+`signoff sim signoff/satbias.toml trimmed --corner slow --samples 20 -j 3 --out build/signoff/bandgap_trimmed_1`
+at commit 383b8ca put every point inside the row: iref runs from 19.665 uA (sample 13, 125 C and 3.0 V) to
+20.165 uA (sample 14, 125 C and 3.6 V), sample 17 reads 19.800 to 20.105 uA, and the nominal part reads 19.959 to
+20.069 uA (19.853 to 20.136 uA before). Trim at 27 C removes any error that scales the whole current, but not one
+that scales the PTAT part alone, such as Q1's area error, so the four separate Q1 units are the likely cause. No
+second attempt was needed. The run took 5283 CPU-seconds for its 21 runs (252 s each on average).
+
 ### Failures met
 
 **Trace decks stopped at the slow corner.** The first set at ss stopped with "timestep too small" at 1.16 us in
