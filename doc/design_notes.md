@@ -1206,8 +1206,12 @@ At four times the earlier area the same testbench settled in 1.974 us with no wa
 
 **Wake-up at slow close to its limit.** With the detector change below, the wakeup testbench at slow settles in
 1.9977 us (`signoff sim signoff/satbias.toml wakeup powerdown logic_loss startup --samples 0 -j 2` at commit
-383b8ca), against 1.828 us before the change. The core-ready gate's 0.25 us delay is the obvious place to win
-time back, but a shorter delay has not been run on the supply-ramp rows.
+383b8ca), against 1.828 us before the change, so it keeps only 2.3 ns of the row. A core-ready delay capacitor
+of 11u x 11u (0.19 pF, about 0.16 us to half of vdd) in place of 14u x 14u gave 1.903 us, but the startup
+testbench at slow on the 1 ms ramp then stopped with "timestep too small" at 0.40 ms, in a load npn13G2 with vdd
+near 1.2 V, which is the cold self-heating trap of the loads (`signoff sim signoff/satbias.toml wakeup startup
+--samples 0 -j 2` on the tree of commit 6f612ea with that capacitor). The delay therefore stays at 0.3 pF, and the
+slow wake-up has to be won back elsewhere before any block adds capacitance to the mirror's lines.
 
 ## Start-up detector substrate junction
 
