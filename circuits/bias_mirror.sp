@@ -6,7 +6,7 @@
 xbias gate imaster vss rppd w=1u l=58u $ about 15 kohm, 0.3 V across the sources
 
 * input branch
-xin_src in_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ 16 units of 1u, gm/ID 6.5 at L 1u, 1.25 uA/um, four times the earlier gate area
+xin_src in_d gate vdd vdd sg13_hv_pmos w=16u l=1.2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ 16 units of 1u, gm/ID 6.5 at L 1u, 1.25 uA/um, as much gate as the wake-up allows
 xin_cas gate imaster in_d vdd sg13_hv_pmos w=14u l=0.6u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ gm/ID 8 at L 0.6u, 1.4 uA/um
 
 * reference output, 1:1
