@@ -1177,6 +1177,22 @@ The mirror's input source, the iref leg and the unit of each channel leg are now
 four times the earlier gate area. The DAC was left as it is. Its ratio rests on 40 input units against 79.5
 cell units of the same device, so a larger input means a larger DAC throughout, and icore must charge its gate.
 
+### Untrimmed reference after the change
+
+`signoff sim signoff/satbias.toml startup --samples 10 -j 2` at commit 6f612ea (the circuits of 383b8ca) gave
+these figures for iref at code 16 over the seeds 1 to 10, with every row of the startup testbench met. The 66 runs
+took 2410 CPU-seconds.
+
+| Row | Corner and conditions | iref | Sigma | Limits |
+|---|---|---|---|---|
+| startup_mismatch | slow, both ramps | 17.511 to 18.685 uA | 0.314 uA (1.7%) | 16.2 to 23.8 uA |
+| startup_mismatch_fast | fast, both ramps | 21.321 to 22.413 uA | 0.344 uA (1.6%) | 16.2 to 23.8 uA |
+| untrimmed_reach | slow, 27 C and 3.3 V | 17.647 to 18.675 uA | 0.293 uA (1.6%) | 16.93 to 24.81 uA |
+| untrimmed_reach | fast, 27 C and 3.3 V | 21.324 to 22.545 uA | 0.350 uA (1.6%) | 16.93 to 24.81 uA |
+
+The nominal part reads 18.2 uA at slow and 21.95 uA at fast there, so the reach keeps 4.3 sigma below the slow
+part and 8 sigma above the fast part.
+
 ### Trimmed reference under mismatch
 
 Before the change, the stretch row reference_trimmed_mismatch (19.6 to 20.4 uA after one trim at 27 C, at -40, 27
