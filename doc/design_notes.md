@@ -1190,8 +1190,8 @@ took 2410 CPU-seconds.
 | untrimmed_reach | slow, 27 C and 3.3 V | 17.647 to 18.675 uA | 0.293 uA (1.6%) | 16.93 to 24.81 uA |
 | untrimmed_reach | fast, 27 C and 3.3 V | 21.324 to 22.545 uA | 0.350 uA (1.6%) | 16.93 to 24.81 uA |
 
-The nominal part reads 18.2 uA at slow and 21.95 uA at fast there, so the reach keeps 4.3 sigma below the slow
-part and 8 sigma above the fast part.
+Without mismatch the reduced deck reads 18.20 uA at ss and 21.98 uA at ff under the same conditions, so the
+reach ends 4.3 sigma under the slow part and 8.1 sigma over the fast part.
 
 ### Trimmed reference under mismatch
 
