@@ -1177,6 +1177,16 @@ The mirror's input source, the iref leg and the unit of each channel leg are now
 four times the earlier gate area. The DAC was left as it is. Its ratio rests on 40 input units against 79.5
 cell units of the same device, so a larger input means a larger DAC throughout, and icore must charge its gate.
 
+### Drawn core
+
+`layout/bandgap.py` places the 36 npn13G2 units as one 6 x 6 array inside the substrate ring, Q1's four units in
+its centre, with a routing channel between rows as before. The resistor row holds 134 strips of 12.66 um between
+its two end dummies, R1's 17 groups spread evenly and R2a and R2b mirrored about the centre. The cell measures
+187.35 x 130.57 um (24462 um2, 23565 um2 before). `signoff run signoff/bandgap.toml` at commit 383b8ca passed
+with DRC clean, LVS matched, core_stability at 75.13 to 77.08 degrees over the three corners (73.31 to 74.37
+before) and the planted R1 strap fault refused by LVS. The fault patches were redrawn for the new mirror and
+resistor row and still apply with `patch -p1 --dry-run`.
+
 ### Untrimmed reference after the change
 
 `signoff sim signoff/satbias.toml startup --samples 10 -j 2` at commit 6f612ea (the circuits of 383b8ca) gave
