@@ -1215,6 +1215,17 @@ at commit 383b8ca put every point inside the row: iref runs from 19.665 uA (samp
 that scales the PTAT part alone, such as Q1's area error, so the four separate Q1 units are the likely cause. No
 second attempt was needed. The run took 5283 CPU-seconds for its 21 runs (252 s each on average).
 
+### Rows rechecked
+
+`signoff sim signoff/satbias.toml function active bandgap_loop model trim_search channel_loop ripple --samples 0
+-j 2` at commit 9c07b1c met every row that it finished: the load current after the search reads 0.99697 to 1.00052 mA, the
+active current 0.961 mA at typical (0.912 mA at slow and 3.6 V), the bandgap loop's phase margin 74.84 to
+76.84 degrees, the channel loops' 89.61 to 90.66 degrees, the trim search's code error 0 LSB, and model_agreement
+0.080%, 0.171% and 0.116% at typical, slow and fast (0.135% at most before). The wakeup, powerdown and logic_loss
+rows and the startup rows without mismatch were met in the run of commit 383b8ca named under the detector's
+junction below. The ripple runs took over 8 minutes each and were stopped before any finished, so supply_ripple
+was not rerun on the larger mirror legs, whose gate line the ripple reaches.
+
 ### Failures met
 
 **Trace decks stopped at the slow corner.** The first set at ss stopped with "timestep too small" at 1.16 us in
