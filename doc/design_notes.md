@@ -1177,6 +1177,22 @@ The mirror's input source, the iref leg and the unit of each channel leg are now
 four times the earlier gate area. The DAC was left as it is. Its ratio rests on 40 input units against 79.5
 cell units of the same device, so a larger input means a larger DAC throughout, and icore must charge its gate.
 
+The groups that changed were traced again at ff with the circuits of commit 383b8ca, by the same method
+(16 samples each).
+
+| Group | Before | After |
+|---|---|---|
+| Q1 | 1.99% | 0.83% |
+| Mirror input branch | 1.49% | 0.78% |
+| iref leg | 0.97% | 0.51% |
+| Start-up, second stage and clamps of the core | not traced | 0.00% |
+| Every instance drawn | 2.84% | 2.93% |
+
+Q2 and the resistors were not traced again. With Q2 taken at half its earlier term, the root sum of squares of
+the groups falls from 3.40% to about 2.4%. The set with every instance drawn did not fall, which 16 samples do
+not resolve (their 95% interval spans about 0.74 to 1.55 times the true sigma). The startup testbench on the
+extracted core reads 1.6% over 10 samples at both process corners (below).
+
 ### Drawn core
 
 `layout/bandgap.py` places the 36 npn13G2 units as one 6 x 6 array inside the substrate ring, Q1's four units in
