@@ -1415,3 +1415,170 @@ model deck now uses the transistor deck's transients, and the long records use a
 
 **Reset in a deck with the compiled model.** `alterparam` followed by `reset` left ngspice with "incomplete or
 empty netlist" in the model deck. Only the block deck changes its supply, so only it re-reads its circuit.
+
+## Reference spread under mismatch
+
+Before the change below, the untrimmed reference at code 16 spread by 5.4% (one sigma) in six fast samples of
+the startup testbench on the 1 ms ramp, while the trim search reaches only 16.93 to 24.81 uA untrimmed (codes 0
+and 31 raise trim_error). The spread was traced to its device groups and then cut at its largest terms.
+
+### Terms by device group
+
+The terms come from a reduced deck, not from a project testbench. It holds bandgap, trim_dac and bias_mirror
+from their schematics, with the DAC at code 16, the mirror enabled, the four channel legs into 1.5 V and iref
+into 30 kohm. The supply ramps from zero in 1 us, and iref is read from 26 to 31 us. Every MOS, npn13G2 and
+rppd instance outside the group under test is given `mm_ok=0`, the instance parameter with which the kit's
+cards switch an instance's mismatch off, so each group is drawn alone with the seeds 1 to 16. One more set
+draws every instance. The decks ran at ff and at ss, both at 27 C and 3.3 V, on the circuits of commit beb8ebc.
+
+| Group | Instances | ff | ss |
+|---|---|---|---|
+| Q1 | xq1 | 1.99% | 1.98% |
+| Mirror input branch | xin_src, xin_cas, xbias of bias_mirror | 1.49% | 1.52% |
+| Core PMOS sources | xmpa, xmpb, xmpo | 1.26% | 1.29% |
+| OTA | xmina, xminb, xmla, xmlb, xmtail | 1.01% | 1.00% |
+| iref leg | xref_src, xref_cas | 0.97% | 1.00% |
+| DAC input branch | xin_cas, xin_sw, xin_src of trim_dac | 0.91% | 0.93% |
+| Q2 | xq2a to xq2h | 0.73% | 0.72% |
+| DAC cells | base, half units, bits, xbias | 0.70% | 0.71% |
+| Core resistors | R1, R2a, R2b | 0.11% | 0.11% |
+| Root sum of squares | | 3.40% | 3.43% |
+| Every instance drawn | | 2.84% | 2.84% |
+
+Each figure is the standard deviation of iref over 16 samples as a share of its mean. The nominal iref is
+22.218 uA at ff and 18.374 uA at ss. With 16 samples a sigma is known to about 18%, which covers the gap
+between the sum and the set with every instance drawn. Q1 leads, because the kit draws the emitter area of each
+npn13G2 instance once with a 10% sigma, whatever Nx is. The mirror's two 4.8 um2 sources at L = 0.6 um come
+next, through their threshold and the 3 nm sigma of their length.
+
+### Redesigned core and mirror
+
+Q1 is now four separate npn13G2 units and Q2 32, drawn as one 6 x 6 array with Q1's units at its centre. With
+four times Q1's area the least-curvature ratio of R2 to R1 moves from 7.35 to about 7.76. A sweep of R1's strip
+length on the reduced deck without mismatch, at typical with R2 held at 25 strips of 16.865 um, gave these
+figures for iref.
+
+| R2 over R1 | -40 C | 27 C | 125 C | 125 C against -40 C |
+|---|---|---|---|---|
+| 8.36 | 20.234 uA | 20.442 uA | 20.578 uA | +1.68% |
+| 8.14 | 20.057 uA | 20.214 uA | 20.275 uA | +1.08% |
+| 7.94 | 19.890 uA | 19.998 uA | 19.988 uA | +0.49% |
+| 7.74 | 19.730 uA | 19.791 uA | 19.715 uA | -0.08% |
+| 7.35 | 19.409 uA | 19.377 uA | 19.166 uA | -1.26% |
+
+R2a and R2b are now 33 strips each and R1 is 17 groups of four strips in parallel, all 12.66 um long (3.32 kohm),
+which gives 132/17 = 7.76 and 10 uA a branch. On the same deck iref reads 19.811, 19.886 and 19.828 uA at -40,
+27 and 125 C at typical (0.39% from least to greatest with 42 C included), 18.114 to 18.207 uA at ss and 21.891
+to 21.981 uA at ff, all at 3.3 V.
+
+The mirror's input source, the iref leg and the unit of each channel leg are now 16u/1.2u, 16 fingers of 1 um,
+four times the earlier gate area. The DAC was left as it is. Its ratio rests on 40 input units against 79.5
+cell units of the same device, so a larger input means a larger DAC throughout, and icore must charge its gate.
+
+The groups that changed were traced again at ff with the circuits of commit 383b8ca, by the same method
+(16 samples each).
+
+| Group | Before | After |
+|---|---|---|
+| Q1 | 1.99% | 0.83% |
+| Mirror input branch | 1.49% | 0.78% |
+| iref leg | 0.97% | 0.51% |
+| Start-up, second stage and clamps of the core | not traced | 0.00% |
+| Every instance drawn | 2.84% | 2.93% |
+
+Q2 and the resistors were not traced again. With Q2 taken at half its earlier term, the root sum of squares of
+the groups falls from 3.40% to about 2.4%. The set with every instance drawn did not fall, which 16 samples do
+not resolve (their 95% interval spans about 0.74 to 1.55 times the true sigma). The startup testbench on the
+extracted core reads 1.6% over 10 samples at both process corners (below).
+
+### Drawn core
+
+`layout/bandgap.py` places the 36 npn13G2 units as one 6 x 6 array inside the substrate ring, Q1's four units in
+its centre, with a routing channel between rows as before. The resistor row holds 134 strips of 12.66 um between
+its two end dummies, R1's 17 groups spread evenly and R2a and R2b mirrored about the centre. The cell measures
+187.35 x 130.57 um (24462 um2, 23565 um2 before). `signoff run signoff/bandgap.toml` at commit 383b8ca passed
+with DRC clean, LVS matched, core_stability at 75.13 to 77.08 degrees over the three corners (73.31 to 74.37
+before) and the planted R1 strap fault refused by LVS. The fault patches were redrawn for the new mirror and
+resistor row and still apply with `patch -p1 --dry-run`.
+
+### Untrimmed reference after the change
+
+`signoff sim signoff/satbias.toml startup --samples 10 -j 2` at commit 6f612ea (the circuits of 383b8ca) gave
+these figures for iref at code 16 over the seeds 1 to 10, with every row of the startup testbench met. The 66 runs
+took 2410 CPU-seconds.
+
+| Row | Corner and conditions | iref | Sigma | Limits |
+|---|---|---|---|---|
+| startup_mismatch | slow, both ramps | 17.511 to 18.685 uA | 0.314 uA (1.7%) | 16.2 to 23.8 uA |
+| startup_mismatch_fast | fast, both ramps | 21.321 to 22.413 uA | 0.344 uA (1.6%) | 16.2 to 23.8 uA |
+| untrimmed_reach | slow, 27 C and 3.3 V | 17.647 to 18.675 uA | 0.293 uA (1.6%) | 16.93 to 24.81 uA |
+| untrimmed_reach | fast, 27 C and 3.3 V | 21.324 to 22.545 uA | 0.350 uA (1.6%) | 16.93 to 24.81 uA |
+
+Without mismatch the reduced deck reads 18.20 uA at ss and 21.98 uA at ff under the same conditions, so the
+reach ends 4.3 sigma under the slow part and 8.1 sigma over the fast part.
+
+### Trimmed reference under mismatch
+
+Before the change, the stretch row reference_trimmed_mismatch (19.6 to 20.4 uA after one trim at 27 C, at -40, 27
+and 125 C and at 3.0 and 3.6 V, 20 samples at slow) missed 5 of its 120 points, worst 19.359 uA in sample 17 at
+-40 C and 3.0 V. The first attempt to meet it is the redesign above, made for the untrimmed spread.
+`signoff sim signoff/satbias.toml trimmed --corner slow --samples 20 -j 3 --out build/signoff/bandgap_trimmed_1`
+at commit 383b8ca put every point inside the row: iref runs from 19.665 uA (sample 13, 125 C and 3.0 V) to
+20.165 uA (sample 14, 125 C and 3.6 V), sample 17 reads 19.800 to 20.105 uA, and the nominal part reads 19.959 to
+20.069 uA (19.853 to 20.136 uA before). Trim at 27 C removes any error that scales the whole current, but not one
+that scales the PTAT part alone, such as Q1's area error, so the four separate Q1 units are the likely cause. No
+second attempt was needed. The run took 5283 CPU-seconds for its 21 runs (252 s each on average).
+
+### Rows rechecked
+
+`signoff sim signoff/satbias.toml function active bandgap_loop model trim_search channel_loop ripple --samples 0
+-j 2` at commit 9c07b1c met every row that it finished: the load current after the search reads 0.99697 to 1.00052 mA, the
+active current 0.961 mA at typical (0.912 mA at slow and 3.6 V), the bandgap loop's phase margin 74.84 to
+76.84 degrees, the channel loops' 89.61 to 90.66 degrees, the trim search's code error 0 LSB, and model_agreement
+0.080%, 0.171% and 0.116% at typical, slow and fast (0.135% at most before). The wakeup, powerdown and logic_loss
+rows and the startup rows without mismatch were met in the run of commit 383b8ca named under the detector's
+junction below. The ripple runs took over 8 minutes each and were stopped before any finished, so supply_ripple
+was not rerun on the larger mirror legs, whose gate line the ripple reaches.
+
+### Failures met
+
+**Trace decks stopped at the slow corner.** The first set at ss stopped with "timestep too small" at 1.16 us in
+the detector's xq4, just after the supply ramp, with the HBT temperature limiter reading NaN. `trtol=1`, as in
+the startup testbench, and a largest step of 100 ns let every run finish. The ff set ran before the change,
+with a largest step of 200 ns.
+
+**Mirror legs at 16 times the gate area.** With the input source, the iref leg and each channel leg unit at
+32u/2.4u (16 fingers of 2 um), the wakeup testbench at slow settled in 2.197 us, against 2 us, and four channel
+replicas passed Vce 1.6 V (1.603 to 1.617 V at 21.93 us) on the tree of commit 07ef872 (`signoff sim
+signoff/satbias.toml wakeup --corner slow --samples 0`). The gate line then carries 22 legs of 77 um2, about
+5 pF, which the DAC's 20 uA discharges together with the 2.9 pF on imaster. In a rerun of that deck with the
+inner nodes saved, ready rose at 21.3 us and the mirror's gate took until 22.0 us to fall from 3.0 to 1.97 V.
+At four times the earlier area the same testbench settled in 1.974 us with no warning, so the mirror stays there.
+
+**Wake-up at slow close to its limit.** With the detector change below, the wakeup testbench at slow settles in
+1.9977 us (`signoff sim signoff/satbias.toml wakeup powerdown logic_loss startup --samples 0 -j 2` at commit
+383b8ca), against 1.828 us before the change, so it keeps only 2.3 ns of the row. A core-ready delay capacitor
+of 11u x 11u (0.19 pF, about 0.16 us to half of vdd) in place of 14u x 14u gave 1.903 us, but the startup
+testbench at slow on the 1 ms ramp then stopped with "timestep too small" at 0.40 ms, in a load npn13G2 with vdd
+near 1.2 V, which is the cold self-heating trap of the loads (`signoff sim signoff/satbias.toml wakeup startup
+--samples 0 -j 2` on the tree of commit 6f612ea with that capacitor). The delay therefore stays at 0.3 pF, and the
+slow wake-up has to be won back elsewhere before any block adds capacitance to the mirror's lines.
+
+## Start-up detector substrate junction
+
+Every wake-up at slow printed five "substrate juntion is forward biased" warnings (ngspice's spelling) for the
+detector's xq4 just after en rose. ngspice prints it when an npn13G2's substrate node is more than 0.2 V above its
+inner collector. In a rerun of the wakeup testbench at slow (tree of commit 07ef872, nodes of the detector saved),
+en_hb fell from 3 V to 0 V in about 4 ns at 20 us, and the collector cg fell to -0.33 V and cgm to -0.22 V. Both
+stayed under vss for about 0.5 us, until the core's current reached xmsense. Nothing else drives either node
+between the edge and that moment, so the charge that the falling clamp gates couple in has nowhere to go.
+
+In a reduced deck of the bandgap, DAC and mirror with en stepped at ss, -40 C and 3.0 V, a clamp on cg of
+0.45u/0.45u instead of 1u/0.5u still left cg at -0.24 V, and removing the clamp on cg left cg at +0.31 V
+(+0.20 V at tt and 27 C, +0.14 V at ff and 125 C) with no warning. The clamp on cg is therefore gone. In
+power-down cg rests a diode drop above cgm, whose clamp stays and resets the detector, and cgm's own dip of
+about -0.06 V is at xq4's emitter, which has no junction to the substrate. The layout drops the device too.
+
+`grep -c juntion` finds none in the run logs of the wakeup, powerdown and logic_loss testbenches at every corner,
+or of the startup testbench at every corner on both ramps (`signoff sim signoff/satbias.toml wakeup powerdown
+logic_loss startup --samples 0 -j 2` at commit 383b8ca), and every row of those testbenches is met.
