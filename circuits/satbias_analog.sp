@@ -24,7 +24,9 @@ xshift_search search_b search_h search_hb vdd vdd_logic vss level_shifter
 xbandgap vdd vss en_h en_hb ota_out pgate icore bandgap
 xdac vdd vss vdd_logic icore imaster code4_b code3_b code2_b code1_b code0_b search_b trim_dac
 xready vdd vss en_h en_hb pgate ready ready_b core_ready
-xmirror vdd vss on on_b pgate imaster iref x_lna x_mixer x_lo x_pa bias_mirror
+* Start the mirror with en rather than core-ready, so its gate and cascode lines settle while the core does.
+* Until ready, the channels' power-down clamps sink its outputs and hold every base at vss.
+xmirror vdd vss en_h en_hb pgate imaster iref x_lna x_mixer x_lo x_pa bias_mirror
 xcomparator vdd vss vdd_logic pgate search_h clk_h iref vtrim cmp_out trim_comparator
 
 * Output channels

@@ -178,3 +178,67 @@ the design and the row or run that covers it.
        follower sink is an rppd strip instead of a copy of the gate line, and the gate line has 1 pF to vdd.
        Two earlier vdd-referred OTAs and the third attempt are in the design notes.
      - supply_ripple (at most 2% peak to peak) at 10 kHz, 1 MHz and 10 MHz at every corner
+
+Review of the built specification
+---------------------------------
+
+The first release, with every row of the specification met and the bandgap core drawn, was read again as
+netlists and benches, with cases simulated on copies of the benches and the extracted core, and a clean-clone
+run of CI alongside. Each row below is a failing case found that way, with the fix that is now in the design
+and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Supply ripple between the judged frequencies. At slow, 100 mV peak to peak on vdd moved the loads by
+       1.82% at 4 MHz, at the bandgap loop's crossover, while the ripple bench judged only 10 kHz, 1 MHz and
+       10 MHz and reported 1.28%.
+     - major
+     - The ripple bench sweeps vdd from 10 kHz to 100 MHz in a small-signal run and confirms the worst point
+       with a transient. The channel's follower is a long-channel device with four times the output
+       resistance, the cascode's isolation well is fed from vdd through an RC, and the DAC input has 2 pF to
+       vss.
+     - supply_ripple (the sweep's worst point from 10 kHz to 10 MHz) and supply_ripple_transient at every
+       corner; supply_ripple_mismatch over 10 samples at the slow corner
+   * - 21
+     - Untrimmed reference at the fast corner under mismatch. Six samples gave 21.31 to 24.36 uA, one outside
+       the start-up window, and a part above about 24.8 uA ends its search at code 0 with trim_error.
+     - major (yield)
+     - The spread was traced one device group at a time. Q1 is four separate npn13G2 units and Q2 is 32, in
+       one common-centroid array, and the mirror's input, iref leg and channel-leg units have four times the
+       gate area. Sixteen times the area broke the wake-up time at slow.
+     - startup_mismatch_fast (10 samples at the fast corner, both ramps); untrimmed_reach (10 samples at the
+       slow and fast corners, 27 C and 3.3 V, inside 16.93 to 24.81 uA); reference_trimmed_mismatch
+   * - 22
+     - Supply steps with en high. A step of vdd from 3.0 to 3.6 V and back moved every load to 107.3% and
+       92.7% at slow, and the return from a dip to 2.6 V peaked at 105.2%. The README called the return from
+       any dip a ramp, although core-ready stays high above about 2.4 V.
+     - minor (product)
+     - The same circuit changes as row 20. The README and datasheet say where core-ready falls and what the
+       loads do on a shallower dip.
+     - supply_step_high, supply_step_low, supply_step_settling, supply_step_ready and supply_step_soa at
+       every corner
+   * - 23
+     - Substrate junction at every enable. The start-up detector's collector node was clamped to vss in
+       power-down and floated below vss after en rose, so its npn13G2 printed five substrate warnings at
+       each wake-up at slow, and at every corner in the vdd_logic-loss bench. The SOA measurement counted
+       only "has exceeded" lines, so every SOA row read 0.
+     - minor
+     - The SOA measurement counts ngspice's substrate warning. The collector clamp is removed, and the
+       emitter's clamp still resets the detector in power-down.
+     - startup_soa, powerdown_soa, wakeup_soa, logic_loss_soa and supply_step_soa at every corner
+   * - 24
+     - A checkout whose path has capital letters. The startup bench named the project's root inside
+       backquotes, ngspice lowered its case, and every startup figure was lost.
+     - major
+     - The bench writes its probe lists with ``shell`` lines, which keep the case, and reads them back from
+       the run folder.
+     - the startup bench run from a copy whose path has capital letters (design notes, Testbenches); the
+       clean-clone run of CI in a folder with capital letters
