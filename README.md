@@ -12,7 +12,7 @@ block, with its trim register on the always-on 1.2 V supply.
 ```
                  vdd (3.0-3.6 V)
  en ---[level_shifter]--- en_h to the bandgap, DAC and comparator
-                              \--[core_ready]--- ready to the mirror and every channel (pgate, vdd divider)
+                              \--[core_ready]--- ready to every channel (pgate, vdd divider)
  +---------------------------+  icore  +-----------+ imaster +----------------+--> iref (20 uA)
  | bandgap                   |-------->| trim_dac  |-------->| bias_mirror    |--> 100 uA --> bias_channel x4 --> base_lna
  | core + OTA + start-up     |  10 uA  | 5 bit     |  20 uA  | 1:1 and 1:5,   |                                   base_mixer
@@ -34,11 +34,17 @@ so it carries ten times the replica's current.
 
 ## Power sequencing
 
-The mirror and the four channels wait for a core-ready gate. It compares a divider of vdd with a copy of the
-core current through rppd (the bandgap voltage scaled by a resistor ratio), so it releases once vdd is above
-about 2.5 to 2.6 V (2.8 V at most under mismatch at the slow process and 125 C) and the core is not surging, and it drops with 5% hysteresis when vdd sags. The bases
-therefore stay at vss on any supply ramp until the reference has settled, and the return from a dip is a ramp
-like any other. A wake-up from en adds about 0.25 us for the gate's delay.
+The four channels wait for a core-ready gate. It compares a divider of vdd with a copy of the core current
+through rppd (the bandgap voltage scaled by a resistor ratio), so it releases once vdd is above about 2.5 to
+2.6 V (2.8 V at most under mismatch at the slow process and 125 C) and the core is not surging. The bases
+therefore stay at vss on any supply ramp until the reference has settled. The mirror starts with en, so its
+lines settle while the core does, and the channels' power-down clamps sink its outputs until ready rises. A
+wake-up from en adds about 0.25 us for the gate's delay.
+
+The gate falls again about 5% under its release level, between 2.40 and 2.45 V at the slow corner. A dip that
+stays above that level leaves the channels running: a dip from 3.0 to 2.6 V and back with 100 ns edges keeps
+every load within 95 to 105% of its value, and within 2% again about 0.25 us after each edge. A deeper dip
+turns the loads off, and when vdd returns they come back as after an enable, without overshoot.
 
 When vdd_logic is lost, each level shifter forces its output low, so the macro powers down and draws leakage
 only, whatever en did. The register then loses its code, so keep en low after vdd_logic returns until the stored
@@ -121,14 +127,14 @@ printed as missed (19.359 uA in slow sample 17) and gates nothing.
 ## Bandgap layout
 
 The bandgap cell is drawn by `layout/bandgap.py` from the kit's PCells, placed one at a time, with wiring drawn
-by the script. Q1 sits in the middle of a 3 x 3 npn13G2 array with the eight Q2 units around it, inside a
-substrate ring. R1, R2a and R2b are one row of 135 rppd unit strips (16.865 um long) with a dummy at each end. R1
-is 17 groups of five strips in parallel and R2a and R2b are 25 strips each, spread and mirrored along the row. The
-pgate units, the OTA input pair, the first-stage mirror and the detector mirror are single fingers, interdigitated
-with dummies inside guard rings, and the input pair has its own well on the tail. The four fingers of the second
-stage's PMOS diode (xmdio) are placed among the pgate units, one inside each end dummy and one on each side of the
-surge sense in the middle, so the gate line gets no longer. The NMOS driver (xmdrv) is four 8 um fingers next to
-the mirror load, and the bottom plate of the compensation capacitor is on vss.
+by the script. Q1 is four separate npn13G2 units at the centre of a 6 x 6 array, with Q2's 32 units around them,
+inside a substrate ring. R1, R2a and R2b are one row of 134 rppd unit strips (12.66 um long) with a dummy at each
+end. R1 is 17 groups of four strips in parallel and R2a and R2b are 33 strips each, spread and mirrored along the
+row. The pgate units, the OTA input pair, the first-stage mirror and the detector mirror are single fingers,
+interdigitated with dummies inside guard rings, and the input pair has its own well on the tail. The four fingers
+of the second stage's PMOS diode (xmdio) are placed among the pgate units, one inside each end dummy and one on
+each side of the surge sense in the middle, so the gate line gets no longer. The NMOS driver (xmdrv) is four
+8 um fingers next to the mirror load, and the bottom plate of the compensation capacitor is on vss.
 
 Each net has one Metal3 track in the channel above its row, with a Metal2 stub from every terminal, and Metal4
 trunks on the left join the channels. The trunk and tracks of o1 run between those of vss and vdd, because o1

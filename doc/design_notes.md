@@ -1564,6 +1564,22 @@ near 1.2 V, which is the cold self-heating trap of the loads (`signoff sim signo
 --samples 0 -j 2` on the tree of commit 6f612ea with that capacitor). The delay therefore stays at 0.3 pF, and the
 slow wake-up has to be won back elsewhere before any block adds capacitance to the mirror's lines.
 
+### Mirror started with en
+
+With the larger mirror legs, the follower of the supply-rejection fix and the 2 pF on icore together, the wakeup
+testbench at slow settled in 2.032 us, against 2 us (`signoff sim signoff/satbias.toml wakeup --corner slow
+--samples 0`, on the merge of the three changes). A rerun of its deck with the inner nodes saved showed the
+loads at zero until 1.8 us after en. The core's gate line began to fall 0.4 us after en, the kick let go and
+caught again once, ready rose 1.4 us after en, and the mirror's cascode line imaster then took 0.5 us to fall
+from 3.0 to 1.7 V, because the DAC's 20 uA alone discharges its 2.9 pF and the mirror's gate line. The loads
+followed within 0.2 us.
+
+The mirror now takes en_h instead of ready, so its lines fall while the core settles, and the channels' clamps
+on X and the follower source sink the mirror's outputs until ready rises. The same testbench then settled in
+1.7545 us at slow, with a peak of 100.06%. The startup testbench at fast on the 1 us ramp, where the core
+surges, gave a load peak of 100.01% and iref 21.95 uA with the change. Until ready rises the mirror draws
+about 0.4 mA more from vdd, into the clamps, and in power-down it is off as before.
+
 ## Start-up detector substrate junction
 
 Every wake-up at slow printed five "substrate juntion is forward biased" warnings (ngspice's spelling) for the
