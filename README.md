@@ -53,7 +53,7 @@ code has been written back with code_load.
 ## Results
 
 The figures come from the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
-facea09 with an empty HOME, at the three corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss,
+0b9092d with an empty HOME, at the three corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss,
 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). Both configurations ended SIGNOFF PASS. Every testbench of the macro
 simulates the bandgap from its extracted layout and the other blocks from their schematics with estimated wire
 loads (signoff prints such a mix as "on the schematic"). The table shortens `build/signoff/satbias/spec/table.md`
@@ -61,68 +61,81 @@ and `build/signoff/bandgap/spec/table.md` of that run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical and function, load current after power-up, search and enable | 0.94 to 1.06 mA | 1.0046 mA (0.9979 at least) | typical | met |
-| load_trimmed, load current after one trim, -40 to 125 C, 3.0 and 3.6 V | 0.94 to 1.06 mA | 0.9929 mA (up to 1.0051) | slow | met |
-| reference_trimmed, iref after one trim, extracted bandgap | 19.2 to 20.8 uA | 19.853 uA (up to 20.136) | slow | met |
-| wakeup_settling, to 2% after en | 2 us | 1.828 us | slow | met |
-| wakeup_overshoot | 105% | 100.17% | fast | met |
-| powerdown_current, vdd in power-down | 1 uA | 0.035 uA | fast | met |
-| active_current, vdd when enabled | 1.2 mA | 0.966 mA | typical | met |
+| function_typical and function, load current after power-up, search and enable | 0.94 to 1.06 mA | 0.9970 mA (up to 1.0005) | typical | met |
+| load_trimmed, load current after one trim, -40 to 125 C, 3.0 and 3.6 V | 0.94 to 1.06 mA | 0.9918 mA (up to 1.0062) | typical | met |
+| reference_trimmed, iref after one trim, extracted bandgap | 19.2 to 20.8 uA | 19.848 uA (up to 20.119) | typical | met |
+| reference_trimmed_mismatch (stretch), the same over 20 samples at slow | 19.6 to 20.4 uA | 19.665 uA (up to 20.165) | slow sample 13 | met |
+| wakeup_settling, to 2% after en | 2 us | 1.755 us | slow | met |
+| wakeup_overshoot | 105% | 100.06% | slow | met |
+| powerdown_current, vdd in power-down | 1 uA | 0.036 uA | fast | met |
+| active_current, vdd when enabled | 1.2 mA | 0.961 mA | typical | met |
 | trim_search, code against the best code | 1 LSB | 0 LSB | every corner | met |
-| startup, untrimmed iref after a ramp of 1 us or 1 ms | 16.2 to 23.8 uA | 18.26 to 22.25 uA | slow, fast | met |
-| startup_release, kick current after start-up | 10 nA | 0.0098 nA | fast | met |
-| startup_mismatch, 10 samples at the slow corner, both ramps | 16.2 to 23.8 uA | 17.46 to 19.95 uA | slow | met |
-| bandgap_stability, phase margin | 50 degrees | 73.03 degrees (up to 74.08) | fast | met |
-| channel_stability, phase margin | 50 degrees | 89.59 degrees | slow | met |
+| startup, untrimmed iref after a ramp of 1 us or 1 ms | 16.2 to 23.8 uA | 18.15 to 21.95 uA | slow, fast | met |
+| startup_release, kick current after start-up | 10 nA | 0.0100 nA | fast | met |
+| startup_mismatch, 10 samples at the slow corner, both ramps | 16.2 to 23.8 uA | 17.51 to 18.69 uA | slow | met |
+| bandgap_stability, phase margin | 50 degrees | 74.85 degrees (up to 76.85) | fast | met |
+| channel_stability, phase margin | 50 degrees | 89.89 degrees | slow | met |
 | comparator_offset, sigma of 30 samples | 2.5 mV | 1.00 mV (0.79 at best) | fast | met |
-| model_agreement, Verilog-A model against the transistors over temperature | 1.5% | 0.135% (0.085 at typical) | slow | met |
+| model_agreement, Verilog-A model against the transistors over temperature | 1.5% | 0.171% (0.080 at typical) | slow | met |
 | logic_failures and logic_cases, testbench around the model | 0 failures, 200 searches | 0 failures in 248 searches | RTL | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | RTL | met |
 | logic_setup_slack and logic_hold_slack, 5% derate | 0 ns | 797.9 ns and 0.088 ns | slow and fast libraries | met |
 | logic_routing, router violations | 0 | 0 | | met |
-| core_stability, drawn core alone, extracted | 50 degrees | 73.31 degrees (up to 74.37) | fast | met |
-| DRC, LVS and area of the drawn core | 0 errors, match | 0, match, 23565 um2 | | met |
+| core_stability, drawn core alone, extracted | 50 degrees | 75.13 degrees (up to 77.08) | fast | met |
+| DRC, LVS and area of the drawn core | 0 errors, match | 0, match, 24462 um2 | | met |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| powerdown_bases and powerdown_loads | 50 mV, 1 uA | 0.00025 mV, 0.0009 uA | fast | met |
+| powerdown_bases and powerdown_loads | 50 mV, 1 uA | 0.00041 mV, 0.0009 uA | fast | met |
 | powerdown_bases_cold_high, ss and -40 C at 3.6 V | 50 mV | 0.00002 mV | slow, vdd 3.6 V | met |
-| active_current_cold_high, ss and -40 C at 3.6 V | 1.2 mA | 0.915 mA | slow, vdd 3.6 V | met |
+| active_current_cold_high, ss and -40 C at 3.6 V | 1.2 mA | 0.912 mA | slow, vdd 3.6 V | met |
 | iref_open_error, trim_error with iref open | 1 | 1 | typical | met |
-| startup_hold, core current when the kick lets go | at least 60% | 99.88% | slow, 1 ms ramp | met |
-| startup_overshoot, load peak on a supply ramp with en high | 105% | 100.21% | fast, 1 us ramp | met |
-| logic_loss_bases, logic_loss_current, logic_loss_pin | 50 mV, 1 uA, 0.1 uA | 0.00025 mV, 0.036 uA, 0.00005 uA | fast, fast, slow | met |
-| startup_soa, powerdown_soa, wakeup_soa, logic_loss_soa | 0 warnings | 0 | every corner | met |
+| startup_hold, core current when the kick lets go | at least 60% | 99.80% | slow, 1 ms ramp | met |
+| startup_overshoot, load peak on a supply ramp with en high | 105% | 101.42% | fast, 1 ms ramp | met |
+| startup_mismatch_fast, 10 samples at the fast corner, both ramps | 16.2 to 23.8 uA | 21.32 to 22.41 uA | fast | met |
+| untrimmed_reach, iref at code 16, 27 C and 3.3 V, 10 samples at slow and fast | 16.93 to 24.81 uA | 17.65 to 22.55 uA | slow, fast | met |
+| supply_ripple, worst point of a small-signal sweep from 10 kHz to 10 MHz, 100 mV on vdd | 2% | 0.933% at 2.51 MHz | slow | met |
+| supply_ripple_transient, transient at the sweep's worst frequency | 2% | 0.893% | slow | met |
+| supply_ripple_mismatch, 10 samples at slow, each at its own worst frequency | 2% | 0.924% | slow sample 3 | met |
+| supply_step_high and supply_step_low, vdd 3.0 to 3.6 V and back, a dip to 2.6 V, 100 ns edges | 95 to 105% | 95.91 to 104.15% | slow | met |
+| supply_step_settling, back within 2% after each edge | 1 us | 0.258 us | fast | met |
+| supply_step_ready, core-ready's drop below vdd through the dip | 100 mV | 0.54 mV | slow | met |
+| logic_loss_bases, logic_loss_current, logic_loss_pin | 50 mV, 1 uA, 0.1 uA | 0.00041 mV, 0.044 uA, 0.0023 uA | fast, fast, typical | met |
+| startup_soa, powerdown_soa, wakeup_soa, logic_loss_soa, supply_step_soa | 0 warnings | 0 | every corner | met |
 | comparator_kickback on iref | 0.9 mV | 0.48 mV | fast | met |
-| supply_ripple, 100 mV on vdd at 10 kHz, 1 MHz and 10 MHz | 2% | 1.28% | slow, 10 MHz | met |
 
-The OTA's second stage returns its current through PMOS diodes on the gate line, so the gate line follows vdd at
-every frequency, and every load moves by 0.02% peak to peak for 100 mV of ripple at 10 kHz and by 1.28% at most
-at 10 MHz. The three attempts at supply rejection are in the design notes.
+The SOA rows count the substrate warning of the npn13G2 ("substrate juntion is forward biased", in ngspice's
+spelling) with the device maxima. The start-up detector's collector clamp, which left that node under vss for
+0.5 us after every enable, is gone.
 
-Under mismatch the load current spreads widely, although no row of the specification judges it there. Over the
-20 mismatch samples of the trimmed bench at the slow corner of the same run the load currents ran from 0.787 to
-1.305 mA, and 35 of the 80 channels stayed within 6% at all six points, because the kit draws each npn13G2
-unit's emitter area with a sigma of 10%, and the one-unit replica's error passes straight into its channel. The
-trimmed reference of the same samples ran from 19.36 to 20.44 uA, so the stretch row of 19.6 to 20.4 uA under
-mismatch is missed in 5 of its 120 points.
+The load ripple peaks near the bandgap loop's crossover, at 2.0 to 2.5 MHz, so the ripple testbench sweeps vdd
+in a small-signal run from 10 kHz to 100 MHz and confirms the worst point with a transient. The first
+release's bench judged only 10 kHz, 1 MHz and 10 MHz and reported 1.28%, while the same circuits gave 1.84% at
+4 MHz at slow. The channel's follower is now a long-channel device with four times the output resistance, the
+cascode's isolation well is fed from vdd through an RC filter, and the DAC input has 2 pF to vss, so the worst
+point reads 0.889 to 0.933% over the three corners.
+
+The reference's spread under mismatch was traced one device group at a time (design notes, Reference spread
+under mismatch). Q1 is now four separate npn13G2 units and Q2 32, and the mirror's input, iref leg and channel
+units have four times their earlier gate area, so the untrimmed reference spreads by 1.6% (one sigma over 10
+samples) instead of 5.4%, and the search reaches every sample at slow and fast with more than 4 sigma to spare.
+
+Under mismatch the load current still spreads widely, although no row of the specification judges it there.
+Over the 20 mismatch samples of the trimmed bench at the slow corner of the same run the load currents ran from
+0.806 to 1.332 mA, and 22 of the 80 channels stayed within 6% at all six points, because the kit draws each
+npn13G2 unit's emitter area with a sigma of 10%, and the one-unit replica's error passes straight into its
+channel. The trimmed reference of the same samples ran from 19.665 to 20.165 uA, so the stretch row of 19.6 to
+20.4 uA under mismatch is met at all 120 points.
 
 The four planted faults are caught in the same run: the core-ready gate's supply divider tied past its switch
-(powerdown_current reads 10.0 uA at fast), a unit of the PA channel's 1:5 mirror leg wired to the LO leg
-(model_agreement reads 24.3 to 24.4% at every corner), trim_error tested on the stored register value instead of
-the code (13 failures of the logic testbench) and a missed R1 strap in the layout (LVS). The stretch row under
-mismatch is printed as missed and gates nothing, and `signoff/pending` keeps it as the project's own row
-(reference_mismatch_stretch), which `.ci/run` prints.
+(powerdown_current), a unit of the PA channel's 1:5 mirror leg wired to the LO leg (model_agreement), trim_error
+tested on the stored register value instead of the code (logic testbench failures) and a missed R1 strap in the
+layout (LVS). `signoff/pending` is empty.
 
 The Verilog-A model (`model/satbias.va`), its parameters at each corner and its long records are described in
 the datasheet.
-
-`signoff run signoff/satbias.toml --release` on the tree of commit 570a8c1 (facea09 with the datasheet, the sign-off on
-every core again and one model-deck helper that writes the same decks) ended SIGNOFF PASS, with 38 of 38 rows met and the three
-faults caught. The release bars name no open item, because none is left. The stretch row under mismatch was
-printed as missed (19.359 uA in slow sample 17) and gates nothing.
 
 ## Bandgap layout
 
@@ -143,17 +156,17 @@ driver's gate. The ports are labelled on Metal3, with ota_out and pgate as separ
 
 ![Bandgap layout](doc/plots/bandgap_layout.png)
 
-The `signoff run signoff/bandgap.toml` of the clean-clone `.ci/run` of commit facea09 gave these figures for the
+The `signoff run signoff/bandgap.toml` of the clean-clone `.ci/run` of commit 0b9092d gave these figures for the
 cell, on its extracted netlist, and ended SIGNOFF PASS.
 
 | Check | Limit | Figure |
 |---|---|---|
 | DRC, kit deck | 0 errors | 0 |
 | LVS against `circuits/bandgap.sp` | match | match |
-| Area | | 188.65 x 124.92 um (23565 um2) |
-| core_stability, typical | 50 degrees | 74.37 degrees (unity gain 3.14 MHz) |
-| core_stability, slow | 50 degrees | 73.46 degrees (unity gain 4.04 MHz) |
-| core_stability, fast | 50 degrees | 73.31 degrees (unity gain 2.27 MHz) |
+| Area | | 187.35 x 130.57 um (24462 um2) |
+| core_stability, typical | 50 degrees | 76.84 degrees (unity gain 2.95 MHz) |
+| core_stability, slow | 50 degrees | 77.08 degrees (unity gain 3.78 MHz) |
+| core_stability, fast | 50 degrees | 75.13 degrees (unity gain 2.14 MHz) |
 | fault_layout, short R1 strap | caught by LVS | caught |
 
 The loop testbenches seed the operating point with the settled node voltages of a power-up transient, copied to
@@ -217,37 +230,41 @@ is on the pending list in `signoff/pending`.
 | `make startup-mismatch` | runs the slow start-up on the 1 ms ramp with 50 mismatch samples (outside CI) |
 | `make crossed` | runs each block's shortest testbench at six crossed corners (outside CI), see the design notes |
 
-`make test` is the test command, and `.ci/run` installs what it needs (pytest and matplotlib from PyPI) and
-calls it. On this machine (8 cores, otherwise idle) `.ci/run` on a clean clone of commit 9b748da with an empty
-HOME took 856 s of wall time and 94.1 CPU-minutes of user time (with 0.6 minutes of system time), as printed at its
-end, and both configurations ended SIGNOFF PASS. The run of commit 89bc7ac, which changes only the pending list,
-the docs and one deck helper of the model that writes the same decks, took 784 s and 91.9 CPU-minutes. A
-machine with two cores would need about 50 minutes. The same
-script varies from run to run on this machine, which shares its host: the run of commit 333d459, with the same
-testbenches, took 967 s and 110.4 CPU-minutes while other simulations ran beside it, and the run of commit
-facea09 with six simulations at a time took 1166 s and 105.8 CPU-minutes. The time of each testbench below is the
-span of its run folders' files added up over its runs in the run of 9b748da (the link to the compiled logic is
-timed by itself, not by its target). Under eight simulations at once each run takes longer than alone (the
-trimmed run at typical took 94 s alone).
+`make test` is the test command. `.ci/run` installs what it needs (make, git and GNU time from Debian's
+packages where they are missing, pytest and matplotlib from PyPI), checks the chip machine's tools, and calls it.
+On this machine (8 cores, otherwise idle) `.ci/run` on a clean clone of commit 0b9092d, in a folder whose path
+has capital letters and with an empty HOME, took 1929 s of wall time and 190.1 CPU-minutes of user time (with
+1.8 minutes of system time), as printed at its end, and both configurations ended SIGNOFF PASS. An earlier
+clean-clone run of the same commit, which shared the machine with another sign-off for its first 10 minutes,
+took 2001 s and 198.3 CPU-minutes with the same figures. This is about twice the 100 CPU-minutes that a
+machine with two cores can spend within CI's 2 hours, so the sign-off must get cheaper before it runs on such a
+machine (see the design notes, Sign-off CPU time of the margins step). The function testbench at typical took
+126 s in the same run.
+
+The time of each testbench below is the span of its run folders' files added up over its runs in the run of
+0b9092d, with eight simulations at a time.
 
 | Testbench | Runs | Time per run | Total |
 |---|---|---|---|
-| trimmed | 23 (3 corners, 20 slow samples) | 117 s | 45.0 min |
-| startup | 26 (2 ramps at 3 corners, 2 ramps x 10 slow samples) | 20 s | 8.5 min |
-| comparator_offset | 90 (30 samples at 3 corners) | 5 s | 8.1 min |
-| trim_search | 3 | 116 s | 5.8 min |
-| function and function_iref_open | 4 | 92 s | 6.1 min |
-| ripple | 9 (3 frequencies at 3 corners) | 25 s | 3.8 min |
-| model | 3 | 56 s | 2.8 min |
-| wakeup, powerdown, logic_loss, active | 12 | 28 s | 5.6 min |
-| bandgap_loop and channel_loop | 6 | 20 s | 2.0 min |
-| logic_flow | 1 | 107 s | 1.8 min |
-| planted faults (three in the macro, one in the drawn core) | 4 | | 2.7 min of wall time |
+| trimmed | 23 (3 corners, 20 slow samples) | 161 s | 61.6 min |
+| startup | 66 (2 ramps at 3 corners, 2 ramps x 10 samples at slow and at fast, 10 samples at slow and at fast at 27 C and 3.3 V) | 39 s | 42.9 min |
+| logic_loss | 3 | 367 s | 18.3 min |
+| comparator_offset | 90 (30 samples at 3 corners) | 11 s | 16.6 min |
+| ripple | 13 (3 corners, 10 slow samples) | 53 s | 11.5 min |
+| trim_search | 3 | 165 s | 8.3 min |
+| function and function_iref_open | 4 | 124 s | 8.2 min |
+| model | 3 | 152 s | 7.6 min |
+| powerdown, wakeup, active | 9 | 66 s | 9.9 min |
+| bandgap_loop and channel_loop | 6 | 79 s | 7.9 min |
+| supply_step | 3 | 67 s | 3.3 min |
+| logic_flow | 1 | 311 s | 5.2 min |
+| planted faults (three in the macro, one in the drawn core) | 4 | | 4.1 min of wall time |
 
-The trimmed testbench takes half of it, because each of its runs makes a co-simulated search at the sign-off's
-tolerance, with the 27 C points in the same deck, and two point decks. Each edge of the tester clock and each
-strobe costs the search tens to hundreds of time steps of the whole macro, and the design notes (CI at 1310ee3
-and the cheaper runs) give what was tried. The drawn core's configuration took about 25 s of wall time.
+The trimmed testbench takes a third of it, because each of its runs makes a co-simulated search with the 27 C
+points in the same deck, and two point decks. The startup testbench has grown from 26 to 66 runs with the rows
+under mismatch at the fast corner and at 27 C. The logic_loss testbench took 28 s a run in the first release and
+now takes about 360 s, with 18 Newton iterations for each of its time points (55805 iterations for 3074 points
+at typical). The drawn core's configuration took about 40 s of wall time.
 
 | Folder | Contents |
 |---|---|

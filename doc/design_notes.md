@@ -1598,3 +1598,30 @@ about -0.06 V is at xq4's emitter, which has no junction to the substrate. The l
 `grep -c juntion` finds none in the run logs of the wakeup, powerdown and logic_loss testbenches at every corner,
 or of the startup testbench at every corner on both ramps (`signoff sim signoff/satbias.toml wakeup powerdown
 logic_loss startup --samples 0 -j 2` at commit 383b8ca), and every row of those testbenches is met.
+
+## Sign-off CPU time of the margins step
+
+The clean-clone `.ci/run` of commit 0b9092d, with nothing else on the machine, took 1929 s of wall time and
+190.1 CPU-minutes of user time, and ended SIGNOFF PASS for both configurations. A first clean-clone run of the
+same commit, which shared the machine with a `signoff run --only faults` of the work tree for its first
+10 minutes, took 2001 s and 198.3 CPU-minutes and gave the same figures in every row. The first release's
+sign-off took 91.9 to 94.1 CPU-minutes, and the budget is 100, because a machine with two cores must finish
+CI within 2 hours. The budget is missed by a factor of about two, and the cheaper runs of the co-simulated
+benches (Testbenches and co-simulation, CPU time of the sign-off, second release) did not make up for it.
+
+The run folders of that run point at three causes, besides the rows that were added:
+
+- The startup testbench now makes 66 runs instead of 26 (startup_mismatch_fast and untrimmed_reach), at about
+  39 s each, 42.9 minutes in all.
+- The logic_loss testbench took 28 s a run in the first release and now takes about 360 s. A copy of its deck at
+  typical with `rusage all` after the transient took 405.7 s, with 55805 Newton iterations for 3074 time points
+  (744 of them rejected) and 335 s of device loading. The same copy with the mirror enabled by ready, as before,
+  took 354.6 s of user time against 356.8 s, so the mirror's enable is not the cause. What fails to converge
+  after vdd_logic falls has not been traced.
+- Every run of the whole macro is slower than in the first release (the trimmed run at 161 s against 117 s,
+  powerdown, wakeup and active at 66 s against 28 s), with the 36 npn13G2 units of the core, its larger
+  extraction and the larger mirror and follower. The loop testbenches also reach their operating point only
+  through ngspice's transient fallback now (signoff notes it), at about 79 s a run against 20 s.
+
+The sign-off is therefore to be made cheaper with the same corners, samples and rows, beginning with the
+logic_loss testbench and the startup testbench's 1 ms ramps.
