@@ -43,8 +43,9 @@ wake-up from en adds about 0.25 us for the gate's delay.
 
 The gate falls again about 5% under its release level, between 2.40 and 2.45 V at the slow corner. A dip that
 stays above that level leaves the channels running: a dip from 3.0 to 2.6 V and back with 100 ns edges keeps
-every load within 95 to 105% of its value, and within 2% again about 0.25 us after each edge. A deeper dip
-turns the loads off, and when vdd returns they come back as after an enable, without overshoot.
+every load within 95.9 to 104.2% of its value, and within 2% again at most 0.26 us after each edge (CI 0b9092d).
+A deeper dip turns the loads off, and when vdd returns they come back without overshoot, within 2% about 0.56 us
+after the return edge at slow (design notes, Integration of the margins step).
 
 When vdd_logic is lost, each level shifter forces its output low, so the macro powers down and draws leakage
 only, whatever en did. The register then loses its code, so keep en low after vdd_logic returns until the stored

@@ -1599,6 +1599,30 @@ about -0.06 V is at xq4's emitter, which has no junction to the substrate. The l
 or of the startup testbench at every corner on both ramps (`signoff sim signoff/satbias.toml wakeup powerdown
 logic_loss startup --samples 0 -j 2` at commit 383b8ca), and every row of those testbenches is met.
 
+## Integration of the margins step
+
+**Planted mirror-leg fault out of date.** The first `make test` of the merged tree (commit 07b88a3) ended SIGNOFF
+FAIL with every row met, because the patch of fault_circuit_model no longer applied: it had been redrawn for
+mirror units of 32u/2.4u, and the units were then set to 16u/1.2u. The patch was redrawn from the present
+bias_mirror.sp (commit 0b9092d), and `signoff run signoff/satbias.toml --only faults` then read model_agreement
+at 24.82 to 24.93% with the fault, against 1.5%.
+
+**SOA measurement too eager.** Once the substrate warning was counted, every line that mentioned `_max`,
+"substrate" or "junction" had to parse as a warning, so the supply_step testbench's own measure `ready_gap_max`
+made its post step fail (`signoff sim signoff/satbias.toml supply_step --corner slow` on the merged tree). Only
+lines that begin with ngspice's `Instance:` or say "has exceeded" or "forward biased" are now read as warnings,
+and a test gives a log with such a measure.
+
+**Dips and the band above 10 MHz on the merged circuits.** The deeper dips of Supply rejection over the band
+(Beyond the rows) were made before the core, the mirror and its enable changed, so two of them were run again at
+slow on copies of the supply_step deck of the clean-clone run of commit 0b9092d, with only the dip's level
+changed. At 2.45 V core-ready held, and the loads ran from 91.71 to 105.71% and were back within 2% 0.30 us
+after each edge. At 2.4 V core-ready fell and the loads went off, and after the return edge they came back
+within 2% in 0.56 us (0.93 us before, because the mirror now stays enabled through the dip), with no load above
+104.15% over the whole record, which is the peak of the 3.6 V step. The ripple testbench's sweep reaches
+100 MHz, and between 10 and 100 MHz its worst point read 1.32%, 1.54% and 1.13% at typical, slow and fast in the
+same run (above_band_pct, judged by no row).
+
 ## Sign-off CPU time of the margins step
 
 The clean-clone `.ci/run` of commit 0b9092d, with nothing else on the machine, took 1929 s of wall time and
