@@ -242,3 +242,9 @@ and the row or run that covers it.
        the run folder.
      - the startup bench run from a copy whose path has capital letters (design notes, Testbenches); the
        clean-clone run of CI in a folder with capital letters
+   * - 25
+     - The documents said the loads return from a dip that drops core-ready without overshoot. At slow and
+       the found code they peak at 102.46%.
+     - minor (documents)
+     - README and datasheet corrected.
+     - design notes, Integration of the margins step

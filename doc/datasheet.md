@@ -73,8 +73,10 @@ en.
 
 Core-ready falls again about 5% under its release level, between 2.40 and 2.45 V at the slow corner. A dip that
 stays above that level leaves the channels running, so the loads follow the supply-step figures under
-Characteristics. A deeper dip turns the loads off, and when vdd returns they come back as after an enable,
-without overshoot.
+Characteristics. A deeper dip turns the loads off, and when vdd returns they come back with a small overshoot,
+because the core and the mirror kept running through the dip: at most 102.46% of their final value, and within 2%
+again at most 0.72 us after the return edge starts, at slow with the found code (design notes, Integration of the
+margins step).
 
 When vdd_logic is absent the level shifters force power-down, so the macro draws leakage only, whatever en does.
 The register is on vdd_logic and loses its code with it. After vdd_logic returns, keep en low until you have

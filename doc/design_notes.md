@@ -808,8 +808,9 @@ on commit 4e88904 (the same circuits) gave 104.32 to 104.60% and 95.49 to 95.76%
 
 core-ready therefore falls between 2.45 and 2.4 V at slow, and a dip to 2.6 V is no restart. Below about 2.5 V the
 loads sag further, which fits the mirror's output cascodes running out of room above X (2.2 V at slow). This was not
-traced. After a dip that drops core-ready, the return is a wake-up. The loads come back without overshoot, within
-2% about 0.93 us after the return edge starts. The row's cases with 20 ns edges instead of 100 ns
+traced. On those circuits, whose mirror waited for core-ready, the return after a dip that drops core-ready was a
+wake-up, and the loads were within 2% about 0.93 us after the return edge starts. The return of the present
+circuits is under Integration of the margins step. The row's cases with 20 ns edges instead of 100 ns
 gave 105.45 and 94.71%, so the 5% band holds for 100 ns edges with about 0.6% to spare, and not for 20 ns edges.
 
 ### Testbench failures met
@@ -1618,10 +1619,34 @@ and a test gives a log with such a measure.
 slow on copies of the supply_step deck of the clean-clone run of commit 0b9092d, with only the dip's level
 changed. At 2.45 V core-ready held, and the loads ran from 91.71 to 105.71% and were back within 2% 0.30 us
 after each edge. At 2.4 V core-ready fell and the loads went off, and after the return edge they came back
-within 2% in 0.56 us (0.93 us before, because the mirror now stays enabled through the dip), with no load above
-104.15% over the whole record, which is the peak of the 3.6 V step. The ripple testbench's sweep reaches
+within 2% in 0.56 us (0.93 us before, because the mirror now stays enabled through the dip). That run kept the
+deck's code 16. Its highest load, 104.15%, is the maximum over the whole record against the value before the
+first edge, which the 3.6 V step sets, so it does not bound the return, which overshoots its own final value
+(next paragraph). The ripple testbench's sweep reaches
 100 MHz, and between 10 and 100 MHz its worst point read 1.32%, 1.54% and 1.13% at typical, slow and fast in the
 same run (above_band_pct, judged by no row).
+
+**Return after a dip that drops core-ready.** `signoff sim signoff/satbias.toml supply_step` at each corner on
+commit ba5bbda gave the decks. In copies of them vdd stays at 3.0 V but for one dip of 2 us on 100 ns edges, the
+code pins carry the code given below, and the record runs to 26 us. Each load is read from the start of the return
+edge against its own value at 26 us, which is its value before the dip to 0.01%. core-ready fell in every run, and
+the four loads read the same in each.
+
+| Corner | Code | Dip to | Peak after the return | Peak at | Within 2% after |
+|---|---|---|---|---|---|
+| slow | 24 (found) | 2.4 V | 102.46% | 0.62 us | 0.698 us |
+| slow | 24 (found) | 2.2 V | 102.45% | 0.64 us | 0.721 us |
+| slow | 16 | 2.4 V | 101.97% | 0.64 us | 0.572 us |
+| typical | 16 (found) | 2.2 V | 101.91% | 0.58 us | 0.508 us |
+| fast | 9 (found) | 2.2 V | 101.86% | 0.51 us | 0.448 us |
+
+The overshoot was traced in the slow run at code 24 with the dip to 2.4 V, on the LNA channel. en_h stays high and
+icore stays at 1.24 to 1.26 V through the dip, so the core and the mirror keep running while core-ready holds the
+channels off and their clamps hold X near vss. core-ready rises 0.33 us after the return edge starts. X then
+reaches 2.17 V by 0.50 us, while the cascode gate is at 1.17 V, and the replica's collector falls to 0.26 V at
+0.47 us (1.47 V at rest), so the replica saturates for a moment. The load peaks at 0.62 us and settles as the
+cascode gate rises: 2.20 V and 100.59% at 1.0 us, 2.29 V and 100.06% at 1.5 us. No row of the specification
+judges a dip that drops core-ready.
 
 ## Sign-off CPU time of the margins step
 
