@@ -46,8 +46,10 @@ stays above that level leaves the channels running: a dip from 3.0 to 2.6 V and 
 every load within 95.9 to 104.2% of its value, and within 2% again at most 0.26 us after each edge (CI 0b9092d).
 A deeper dip turns the loads off. When vdd returns they come back with a small overshoot, because the core and the
 mirror kept running through the dip: at slow with the found code 24 they peaked at 102.46% of their final value and
-were within 2% again 0.70 to 0.72 us after the return edge starts (0.57 us with code 16), and at typical and fast
-with their found codes they peaked at 101.91% at most (design notes, Integration of the margins step).
+were within 2% again 0.69 to 0.71 us after the return edge starts (0.56 us with code 16), and at typical and fast
+with their found codes they peaked at 101.91% at most. Over dips to 2.0 to 2.4 V lasting 0.5 to 10 us and codes 0
+to 31 at slow, the peak was 102.90% at most (code 31) and the loads were within 2% again at most 0.76 us after the
+return edge starts (design notes, Integration of the margins step).
 
 When vdd_logic is lost, each level shifter forces its output low, so the macro powers down and draws leakage
 only, whatever en did. The register then loses its code, so keep en low after vdd_logic returns until the stored

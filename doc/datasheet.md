@@ -74,9 +74,9 @@ en.
 Core-ready falls again about 5% under its release level, between 2.40 and 2.45 V at the slow corner. A dip that
 stays above that level leaves the channels running, so the loads follow the supply-step figures under
 Characteristics. A deeper dip turns the loads off, and when vdd returns they come back with a small overshoot,
-because the core and the mirror kept running through the dip: at most 102.46% of their final value, and within 2%
-again at most 0.72 us after the return edge starts, at slow with the found code (design notes, Integration of the
-margins step).
+because the core and the mirror kept running through the dip: 102.46% of their final value at slow with the found
+code, and over dips to 2.0 to 2.4 V lasting 0.5 to 10 us and codes 0 to 31 at slow, at most 102.90% (code 31) and
+within 2% again at most 0.76 us after the return edge starts (design notes, Integration of the margins step).
 
 When vdd_logic is absent the level shifters force power-down, so the macro draws leakage only, whatever en does.
 The register is on vdd_logic and loses its code with it. After vdd_logic returns, keep en low until you have

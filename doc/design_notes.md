@@ -1627,18 +1627,30 @@ first edge, which the 3.6 V step sets, so it does not bound the return, which ov
 same run (above_band_pct, judged by no row).
 
 **Return after a dip that drops core-ready.** `signoff sim signoff/satbias.toml supply_step` at each corner on
-commit ba5bbda gave the decks. In copies of them vdd stays at 3.0 V but for one dip of 2 us on 100 ns edges, the
-code pins carry the code given below, and the record runs to 26 us. Each load is read from the start of the return
-edge against its own value at 26 us, which is its value before the dip to 0.01%. core-ready fell in every run, and
-the four loads read the same in each.
+commit ba5bbda gave the decks. In copies of them vdd stays at 3.0 V but for one dip, the code pins carry the code
+given below, and the record runs on for 5.6 us after the return edge. tools/supply.py read each record. With the
+dip as its only pair of edges, its highest load is against the value before the dip, which each load's value at
+the end of the record matches to 0.01%, and its recovery after the return edge is against the final value.
+core-ready fell in every run, and the four loads read the same in each. The first five rows are the corners; the
+others sweep the slow case between and beyond them.
 
-| Corner | Code | Dip to | Peak after the return | Peak at | Within 2% after |
+| Corner | Code | Dip to | Dip length, edges | Highest load | Within 2% after the return edge |
 |---|---|---|---|---|---|
-| slow | 24 (found) | 2.4 V | 102.46% | 0.62 us | 0.698 us |
-| slow | 24 (found) | 2.2 V | 102.45% | 0.64 us | 0.721 us |
-| slow | 16 | 2.4 V | 101.97% | 0.64 us | 0.572 us |
-| typical | 16 (found) | 2.2 V | 101.91% | 0.58 us | 0.508 us |
-| fast | 9 (found) | 2.2 V | 101.86% | 0.51 us | 0.448 us |
+| slow | 24 (found) | 2.4 V | 2 us, 100 ns | 102.46% | 0.688 us |
+| slow | 24 (found) | 2.2 V | 2 us, 100 ns | 102.45% | 0.711 us |
+| slow | 16 | 2.4 V | 2 us, 100 ns | 101.97% | 0.562 us |
+| typical | 16 (found) | 2.2 V | 2 us, 100 ns | 101.91% | 0.498 us |
+| fast | 9 (found) | 2.2 V | 2 us, 100 ns | 101.86% | 0.443 us |
+| slow | 24 | 2.3 V | 2 us, 100 ns | 102.48% | 0.707 us |
+| slow | 24 | 2.0 V | 2 us, 100 ns | 102.75% | 0.757 us |
+| slow | 24 | 2.4 V | 0.5 us, 100 ns | 102.45% | 0.687 us |
+| slow | 24 | 2.4 V | 10 us, 100 ns | 102.46% | 0.688 us |
+| slow | 24 | 2.4 V | 2 us, 20 ns | 102.38% | 0.666 us |
+| slow | 0 | 2.4 V | 2 us, 100 ns | 101.06% | 0.617 us |
+| slow | 31 | 2.4 V | 2 us, 100 ns | 102.90% | 0.717 us |
+
+The overshoot grows with the code, as the load current does, and a little with the dip's depth, and hardly
+depends on how long the dip lasts. Code 31 with a dip to 2.0 V was not run.
 
 The overshoot was traced in the slow run at code 24 with the dip to 2.4 V, on the LNA channel. en_h stays high and
 icore stays at 1.24 to 1.26 V through the dip, so the core and the mirror keep running while core-ready holds the
