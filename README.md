@@ -241,10 +241,13 @@ On this machine (8 cores, otherwise idle) `.ci/run` on a clean clone of commit 0
 has capital letters and with an empty HOME, took 1929 s of wall time and 190.1 CPU-minutes of user time (with
 1.8 minutes of system time), as printed at its end, and both configurations ended SIGNOFF PASS. An earlier
 clean-clone run of the same commit, which shared the machine with another sign-off for its first 10 minutes,
-took 2001 s and 198.3 CPU-minutes with the same figures. This is about twice the 100 CPU-minutes that a
-machine with two cores can spend within CI's 2 hours, so the sign-off must get cheaper before it runs on such a
-machine (see the design notes, Sign-off CPU time of the margins step). The function testbench at typical took
-126 s in the same run.
+took 2001 s and 198.3 CPU-minutes with the same figures. The function testbench at typical took 126 s in the
+first of these runs. On the same circuits, a clean-clone run of commit 678825d (its changes after 0b9092d are in
+the documents only), made the same way with nothing else on the machine, took 1381 s of wall time and 141.7
+CPU-minutes of user time (1.6 minutes of system time), with the function testbench at typical taking 76 s, so
+the machine ran faster that day. Each of these runs is over the 100 CPU-minutes that a machine with two cores
+can spend within CI's 2 hours, so the sign-off must get cheaper before it runs on such a machine (see the design
+notes, Sign-off CPU time of the margins step).
 
 The time of each testbench below is the span of its run folders' files added up over its runs in the run of
 0b9092d, with eight simulations at a time.
